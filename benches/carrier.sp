@@ -1,0 +1,49 @@
+jinfirpa full-scale carrier
+.include $ROOT/build/stim/times.inc
+.include $ROOT/build/stim/carrier.inc
+.include $ROOT/cells/tapslice.sp
+.include $ROOT/cells/jinfirpa.sp
+.include $ROOT/benches/harness.inc
+
+* sequencer outputs at their burst levels, through the standard cells' 1 kohm
+* The precharge is released and the taps enabled once the delay lines are full, as in a burst.
+vdiv div_s 0 {vdd}
+vclk clk_s 0 {vdd}
+vpre pre_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
+vtap tap_s 0 pwl(0 0 {t_release+2.2n} 0 {t_release+2.25n} {vdd})
+rdiv div_s div_en 1k
+rclk clk_s clk_en 1k
+rpre pre_s pre_en 1k
+rtap tap_s tap_en 1k
+
+.save v(lp) v(ln) v(outp) v(outn) v(xdut.xpc.gp) v(xdut.xpc.gn) i(vsupa) i(vsupd)
+.tran 10p {t_stop_carrier} 0 20p
+
+* output swing, DR-1
+.meas tran outp_max_v max v(outp) from={t_release}
+.meas tran outp_min_v min v(outp) from={t_release}
+.meas tran outn_max_v max v(outn) from={t_release}
+.meas tran outn_min_v min v(outn) from={t_release}
+.meas tran gp_max max v(xdut.xpc.gp) from={t_release}
+.meas tran gp_min min v(xdut.xpc.gp) from={t_release}
+.meas tran gn_max max v(xdut.xpc.gn) from={t_release}
+.meas tran gn_min min v(xdut.xpc.gn) from={t_release}
+.meas tran gate_margin_v param='min(min(vdd-gp_max, vdd-gn_max), min(gp_min, gn_min))'
+
+* supply power over the record
+.meas tran ia avg i(vsupa) from={t_rec0_carrier} to={t_rec1_carrier}
+.meas tran id avg i(vsupd) from={t_rec0_carrier} to={t_rec1_carrier}
+.meas tran pdd_mw param='-(ia+id)*vdd*1e3'
+
+.control
+set num_threads=1
+run
+
+* load voltage for the spectrum measure
+let vload = v(lp) - v(ln)
+set wr_singlescale
+set wr_vecnames
+wrdata carrier.wave vload
+quit
+.endc
+.end

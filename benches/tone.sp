@@ -1,0 +1,44 @@
+jinfirpa single tone
+.include $ROOT/build/stim/times.inc
+.include $ROOT/build/stim/tone.inc
+.include $ROOT/cells/tapslice.sp
+.include $ROOT/cells/jinfirpa.sp
+.include $ROOT/benches/harness.inc
+
+* sequencer outputs at their burst levels, through the standard cells' 1 kohm
+vdiv div_s 0 {vdd}
+vclk clk_s 0 {vdd}
+vpre pre_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
+vtap tap_s 0 pwl(0 0 {t_release+2.2n} 0 {t_release+2.25n} {vdd})
+rdiv div_s div_en 1k
+rclk clk_s clk_en 1k
+rpre pre_s pre_en 1k
+rtap tap_s tap_en 1k
+
+.save v(lp) v(ln) i(vsupa) i(vsupd) v(xdut.xs5.i) v(xdut.xs5.q) v(xdut.p0) v(xdut.p1)
++ v(xdut.p2) v(xdut.p3)
+.tran 10p {t_stop_tone} 0 20p
+
+* supply power over the record
+.meas tran ia avg i(vsupa) from={t_rec0_tone} to={t_rec1_tone}
+.meas tran id avg i(vsupd) from={t_rec0_tone} to={t_rec1_tone}
+.meas tran pdd_mw param='-(ia+id)*vdd*1e3'
+
+.control
+set num_threads=1
+run
+
+* load voltage and the centre slice's NAND inputs for the measures
+let vload = v(lp) - v(ln)
+let i_data = v(xdut.xs5.i)
+let q_data = v(xdut.xs5.q)
+let p0 = v(xdut.p0)
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let p3 = v(xdut.p3)
+set wr_singlescale
+set wr_vecnames
+wrdata tone.wave vload i_data q_data p0 p1 p2 p3
+quit
+.endc
+.end

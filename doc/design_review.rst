@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and worked from the
+requirements and the plan alone, by hand calculation and with the kit's model files. A second
+reading of the plan added cases R2-1 to R2-3. Each case below holds for the plan as it stood, and
+the fix is built into the first cut. The last column names the bench or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With the array resonated, each top plate swings from about -0.9 V to +2.1 V at ff_hot.
+       Precharge transmission gates on outp and outn would forward-bias their junctions, conduct at
+       every peak and put over 2 V across thin oxide.
+     - blocker
+     - Only cap_cmim and rhigh touch outp and outn. Each output reaches its gate through a 350 kohm
+       rhigh (230 kohm at bcs and 85 C) with 0.1 pF of cap_cmim to vss on the gate side.
+     - carrier bench, figures outp/outn extremes and gate_margin_v (goal: at least 0.3 V inside
+       the rails) at every corner
+   * - DR-2
+     - With the precharge released nothing holds the outputs' common mode, which drifts with
+       leakage.
+     - serious
+     - The sequencer keeps the release. The sleep bench measures the drift with the precharge
+       released, and the datasheet states the longest burst and the shortest sleep. The wake bench
+       sleeps more than 1 us before en rises.
+     - sleep bench (out_drift_mv_per_ms), wake bench
+   * - DR-3
+     - With the clocks stopped low, the TSPC node after the precharged one floats to mid-rail at
+       85 C and half-opens the next inverters. A 330 kohm divider drawn is only 216 kohm at bcs
+       and 85 C.
+     - serious
+     - An NMOS clamp to vss on that node in every flip-flop, driven by sleep (the inverse of
+       clk_en). The divider is 560 kohm drawn, 365 kohm at bcs and 85 C.
+     - sleep bench, row sleep_current at ff_hot, after 20 us of sleep entered from a burst
+   * - DR-4
+     - clk_i = p1 + p3 passes an OR gate and a driver after the buffered phases, so /I moves into
+       p2 at ss_cold and the NAND2 makes runts.
+     - serious
+     - clk_i and clk_q are taken from earlier stages of the phase chains than p0..p3, and the
+       streams change a full slot from the typical sampling edge.
+     - tone bench, set-up and hold margins of both lines at every corner; rows function and
+       function_typ
+   * - DR-5
+     - Twelve tone runs of 162 ns put CI at about 30 minutes with no margin.
+     - serious
+     - The tone record ends one tone period (71.1 ns) after settling, and every bench's CPU time is
+       recorded.
+     - CI log; per-bench times in the README
+   * - DR-6
+     - If I and Q are computed for one instant, the Q envelope is a slot late and the image rises
+       to -38.2 dBc.
+     - minor
+     - The stimulus computes each stream at the instant its slot is sent.
+     - stimulus unit test of the Q offset; row function at every corner
+   * - DR-7
+     - A tone of amplitude A sits 20 log10(A/sqrt 2) below the full-scale carrier, not 20 log10(A).
+     - minor
+     - The measures and the datasheet use 20 log10(A/sqrt 2).
+     - spectrum unit tests with constant streams and a tone of known A
+   * - DR-8
+     - Ron at ss_hot is 1.3 to 1.5 times its ss_cold value, which costs about 0.7 dB more than
+       the plan's budget.
+     - minor
+     - The unit drivers are sized at ss_hot (n 1.5 um, p 4 um, about 0.75 kohm each).
+     - carrier bench, row pout at every corner
+   * - R2-1
+     - Sending I, Q, -I, -Q puts the output at I cos(wc t) + Q sin(wc t), so the plan's stimulus
+       lands the tone on bin 63 and the image on bin 65. Swapping the bins in the measure would
+       pass every row and ship an inverted spectrum.
+     - serious
+     - Both NAND matrices swap the Q polarity (rfp = p0 I + p1 /Q + p2 /I + p3 Q), so the output is
+       Re{(I + jQ) exp(j wc t)} and the tone stays on bin 65.
+     - tone bench, row function; spectrum unit test with the tone on bin 63
+   * - R2-2
+     - A user who stops every clock together with en leaves the sequencer in a burst, with clk_en
+       and tap_en high, the flip-flop clamps off and the outputs not held at mid-rail.
+     - serious
+     - The datasheet states the rule: clk450 must run for at least 5 rising edges after en falls.
+       The sleep bench enters sleep from a burst and stops the clocks at exactly that count.
+     - sleep bench, row sleep_current
+   * - R2-3
+     - With en high at reset release, the first burst starts about 16 ns after the precharge turns
+       on, with the outputs still near a rail, so the burst runs about 0.66 V off centre.
+     - serious
+     - After reset the sequencer ignores en for 2048 cycles (4.55 us). The precharge settles from a
+       rail to within 10 mV in 2.3 us at ss_cold.
+     - sequencer smoke deck (reset release with en high); wake bench enters from reset

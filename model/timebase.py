@@ -1,0 +1,118 @@
+"""Time base"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+F_CARRIER = 900e6
+PERIOD = 1.0 / F_CARRIER
+SLOT = PERIOD / 4
+F_STREAM = 2 * F_CARRIER
+T_SAMPLE = 2 * SLOT
+
+TONE_DIVIDER = 128
+F_TONE = F_STREAM / TONE_DIVIDER
+TONE_PERIOD = TONE_DIVIDER * T_SAMPLE
+TONE_AMPLITUDE = 0.7
+
+EDGE = 40e-12
+T_START = 0.5e-9
+SAMPLE_DELAY = 150e-12
+
+# Release the precharge once the nine flip-flops of each line hold data, about 5.5 ns.
+T_RELEASE = 6.0e-9
+
+# Start the records 12.2 ns after the clocks, which leaves the matching network about 4 ns
+# after the taps are enabled.
+SETTLE_PERIODS = 11
+CARRIER_RECORD_PERIODS = 16
+TONE_RECORD_PERIODS = 1
+
+# Wake and sleep benches start in reset. The sequencer ignores en for 2048 clk450 cycles
+# (4.55 us) after reset, and the phases run only from a few periods before en.
+RESET_HOLD_CYCLES = 2048
+WAKE_RESET_RELEASE = 20e-9
+WAKE_EN = 5.6e-6
+CLOCK_LEAD_PERIODS = 9
+WAKE_RUN_PERIODS = 54
+
+# The sleep bench holds reset for 1 us to measure the outputs' drift with the precharge
+# released, wakes, runs a short burst, and stops every clock at exactly the fifth clk450 rising
+# edge after en falls. It then sleeps 20 us and averages the supply over the last 2 us.
+SLEEP_RESET_RELEASE = 1.0e-6
+SLEEP_DRIFT_FROM = 0.2e-6
+SLEEP_EN = 6.6e-6
+SLEEP_BURST_PERIODS = 36
+SLEEP_STOP_EDGES = 5
+SLEEP_HOLD = 20e-6
+SLEEP_AVERAGE = 2e-6
+
+R_LOAD = 50.0
+
+
+@dataclass(frozen=True)
+class Window:
+    t_stop: float
+    t_rec0: float
+    t_rec1: float
+
+
+def carrier_window(record_periods=CARRIER_RECORD_PERIODS):
+    t_rec0 = T_START + SETTLE_PERIODS * PERIOD
+    t_rec1 = t_rec0 + record_periods * PERIOD
+    return Window(t_stop=t_rec1, t_rec0=t_rec0, t_rec1=t_rec1)
+
+
+def tone_window(tone_periods=TONE_RECORD_PERIODS):
+    t_rec0 = T_START + SETTLE_PERIODS * PERIOD
+    t_rec1 = t_rec0 + tone_periods * TONE_PERIOD
+    return Window(t_stop=t_rec1, t_rec0=t_rec0, t_rec1=t_rec1)
+
+
+def wake_window(t_en=WAKE_EN, run_periods=WAKE_RUN_PERIODS):
+    t_stop = t_en + run_periods * PERIOD
+    return Window(t_stop=t_stop, t_rec0=t_en - CLOCK_LEAD_PERIODS * PERIOD, t_rec1=t_stop)
+
+
+def clock_on(t_en, lead_periods=CLOCK_LEAD_PERIODS):
+    """First ph0 rising edge on the period grid at least lead_periods before en."""
+    index = np.floor((t_en - T_START) / PERIOD) - lead_periods
+    return T_START + index * PERIOD
+
+
+def sleep_en_off(t_en=SLEEP_EN, burst_periods=SLEEP_BURST_PERIODS):
+    return t_en + burst_periods * PERIOD
+
+
+def sleep_clock_off(t_en=SLEEP_EN, burst_periods=SLEEP_BURST_PERIODS, edges=SLEEP_STOP_EDGES):
+    """Falling edge of clk450 after its given rising edge past en falling; clocks stop there."""
+    t_off = sleep_en_off(t_en, burst_periods)
+    first = np.ceil((t_off - T_START) / (2 * PERIOD))
+    return T_START + (first + edges - 1) * 2 * PERIOD + PERIOD
+
+
+def sleep_window(t_en=SLEEP_EN, burst_periods=SLEEP_BURST_PERIODS):
+    t_stop = sleep_clock_off(t_en, burst_periods) + SLEEP_HOLD
+    return Window(t_stop=t_stop, t_rec0=t_stop - SLEEP_AVERAGE, t_rec1=t_stop)
+
+
+def phase_start(k, period_index):
+    """50 % crossing of the rising edge of phase k in a given carrier period."""
+    return T_START + period_index * PERIOD + k * SLOT
+
+
+def i_change(m, sample_delay=SAMPLE_DELAY):
+    return T_START + 2 * m * SLOT + sample_delay
+
+
+def q_change(m, sample_delay=SAMPLE_DELAY):
+    return T_START + (2 * m + 1) * SLOT + sample_delay
+
+
+def i_send(m):
+    """Start of the slot in which the first tap sends I sample m."""
+    return T_START + (2 * m + 2) * SLOT
+
+
+def q_send(m):
+    return T_START + (2 * m + 3) * SLOT
