@@ -4,8 +4,9 @@ PYTHON ?= python3
 NGSPICE ?= ngspice
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 CONFIG := signoff/jinfirpa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all carrier stim cosim test pytest signoff clean
+.PHONY: all carrier stim cosim test pytest smoke signoff clean
 
 all: carrier
 
@@ -17,11 +18,20 @@ build/stim/.done: model/*.py
 	touch $@
 
 # sequencer library for d_cosim
-cosim: build/seq_cosim.so
+cosim: build/seq_cosim.so build/bench/seq_cosim.so
 
 build/seq_cosim.so: rtl/seq_cosim.v rtl/seq.sv
 	mkdir -p build && rm -f $@
 	cd build && $(NGSPICE) -b -- $(VLNGGEN) -j 1 --top-module seq_cosim ../rtl/seq_cosim.v ../rtl/seq.sv
+	test -f $@
+
+# Build the benches' copy with a short reset hold, because each clk450 edge costs a whole-circuit
+# time step. The library keeps its name, so it goes in a folder of its own.
+BENCH_HOLD = $(shell $(PYTHON) -c "from model import timebase; print(timebase.BENCH_RESET_HOLD_CYCLES)")
+
+build/bench/seq_cosim.so: rtl/seq_cosim.v rtl/seq.sv model/timebase.py
+	mkdir -p build/bench && rm -f $@
+	cd build/bench && $(NGSPICE) -b -- $(VLNGGEN) -j 1 --top-module seq_cosim -GRESET_HOLD_CYCLES=$(BENCH_HOLD) ../../rtl/seq_cosim.v ../../rtl/seq.sv
 	test -f $@
 
 # full-scale carrier at typical
@@ -31,10 +41,15 @@ carrier: stim cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stim cosim
-	signoff run $(CONFIG)
+# sequencer smoke deck: reset release with en high, wake-up, stopped clocks
+smoke: cosim
+	$(NGSPICE) -b tb/seq_cosim.sp
 
-test: pytest signoff
+# every configuration, whole; only SIGNOFF PASS is signed off
+signoff: stim cosim
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest smoke signoff
 
 clean:
 	rm -rf build

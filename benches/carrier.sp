@@ -24,11 +24,6 @@ rtap tap_s tap_en 1k
 .meas tran outp_min_v min v(outp) from={t_release}
 .meas tran outn_max_v max v(outn) from={t_release}
 .meas tran outn_min_v min v(outn) from={t_release}
-.meas tran gp_max max v(xdut.xpc.gp) from={t_release}
-.meas tran gp_min min v(xdut.xpc.gp) from={t_release}
-.meas tran gn_max max v(xdut.xpc.gn) from={t_release}
-.meas tran gn_min min v(xdut.xpc.gn) from={t_release}
-.meas tran gate_margin_v param='min(min(vdd-gp_max, vdd-gn_max), min(gp_min, gn_min))'
 
 * supply power over the record
 .meas tran ia avg i(vsupa) from={t_rec0_carrier} to={t_rec1_carrier}
@@ -39,11 +34,13 @@ rtap tap_s tap_en 1k
 set num_threads=1
 run
 
-* load voltage for the spectrum measure
+* load voltage and the precharge's gate side for the measures
 let vload = v(lp) - v(ln)
+let gp = v(xdut.xpc.gp)
+let gn = v(xdut.xpc.gn)
 set wr_singlescale
 set wr_vecnames
-wrdata carrier.wave vload
+wrdata carrier.wave vload gp gn
 quit
 .endc
 .end

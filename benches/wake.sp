@@ -6,11 +6,15 @@ jinfirpa wake-up
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/seq.inc
 
+* outputs at mid-rail, where the sequencer's full 4096-cycle reset hold leaves them
+.ic v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xpc.gp)={vdd/2} v(xdut.xpc.gn)={vdd/2}
+
 .save v(lp) v(ln) v(en_s) v(outp) v(outn)
-.tran 10p {t_stop_wake} 0 100p
+.tran 10p {t_stop_wake} 0 500p
 
 * common mode before the burst, after more than 1 us of sleep
-.meas tran vcm_sleep_v find par('(v(outp)+v(outn))/2') at={t_en_wake}
+.meas tran outp_sleep_v find v(outp) at={t_en_wake}
+.meas tran outn_sleep_v find v(outn) at={t_en_wake}
 
 .control
 set num_threads=1

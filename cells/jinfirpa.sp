@@ -19,26 +19,6 @@ xs7 qi6 qq6 clk_i clk_q sleep p0 p1 p2 p3 tap_en vss vddd vss qi7 qq7 rfp7 rfn7 
 xs8 qi7 qq7 clk_i clk_q sleep p0 p1 p2 p3 tap_en vss vddd vss qi8 qq8 rfp8 rfn8 tapslice
 xs9 qi8 qq8 clk_i clk_q sleep p0 p1 p2 p3 tap_en vss vddd vss qi9 qq9 rfp9 rfn9 tapslice
 
-* tap lines into pacore, about 100 um each
-xwp1 rfp1 vss cparasitic c=15f
-xwp2 rfp2 vss cparasitic c=15f
-xwp3 rfp3 vss cparasitic c=15f
-xwp4 rfp4 vss cparasitic c=15f
-xwp5 rfp5 vss cparasitic c=15f
-xwp6 rfp6 vss cparasitic c=15f
-xwp7 rfp7 vss cparasitic c=15f
-xwp8 rfp8 vss cparasitic c=15f
-xwp9 rfp9 vss cparasitic c=15f
-xwn1 rfn1 vss cparasitic c=15f
-xwn2 rfn2 vss cparasitic c=15f
-xwn3 rfn3 vss cparasitic c=15f
-xwn4 rfn4 vss cparasitic c=15f
-xwn5 rfn5 vss cparasitic c=15f
-xwn6 rfn6 vss cparasitic c=15f
-xwn7 rfn7 vss cparasitic c=15f
-xwn8 rfn8 vss cparasitic c=15f
-xwn9 rfn9 vss cparasitic c=15f
-
 * drivers and array
 xpa rfp1 rfp2 rfp3 rfp4 rfp5 rfp6 rfp7 rfp8 rfp9 rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7 rfn8 rfn9
 + vdda vss outp outn pacore

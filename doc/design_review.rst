@@ -22,16 +22,17 @@ the fix is built into the first cut. The last column names the bench or test tha
      - blocker
      - Only cap_cmim and rhigh touch outp and outn. Each output reaches its gate through a 350 kohm
        rhigh (230 kohm at bcs and 85 C) with 0.1 pF of cap_cmim to vss on the gate side.
-     - carrier bench, figures outp/outn extremes and gate_margin_v (goal: at least 0.3 V inside
-       the rails) at every corner
+     - carrier bench at every corner. It prints the extremes of outp and outn and gate_margin_v,
+       and its measure fails the run when a gate-side node comes within 0.3 V of a rail
    * - DR-2
      - With the precharge released nothing holds the outputs' common mode, which drifts with
        leakage.
      - serious
-     - The sequencer keeps the release. The sleep bench measures the drift with the precharge
-       released, and the datasheet states the longest burst and the shortest sleep. The wake bench
-       sleeps more than 1 us before en rises.
-     - sleep bench (out_drift_mv_per_ms), wake bench
+     - The sequencer keeps the release. With the precharge released in a burst the outputs drift
+       15 mV/ms at ff_hot, so a burst may last about 6 ms for 100 mV. The precharge takes 2.6 us
+       to bring 100 mV back to 10 mV at ss_cold. The wake bench sleeps 1.3 us before en rises.
+     - benches/blocks leak (ff_hot) and settle (ss_cold), schematic; sleep bench
+       (out_drift_mv_per_ms, in reset with the divider off); wake bench
    * - DR-3
      - With the clocks stopped low, the TSPC node after the precharged one floats to mid-rail at
        85 C and half-opens the next inverters. A 330 kohm divider drawn is only 216 kohm at bcs
@@ -90,6 +91,7 @@ the fix is built into the first cut. The last column names the bench or test tha
      - With en high at reset release, the first burst starts about 16 ns after the precharge turns
        on, with the outputs still near a rail, so the burst runs about 0.66 V off centre.
      - serious
-     - After reset the sequencer ignores en for 2048 cycles (4.55 us). The precharge settles from a
-       rail to within 10 mV in 2.3 us at ss_cold.
-     - sequencer smoke deck (reset release with en high); wake bench enters from reset
+     - After reset the sequencer ignores en for 4096 cycles (9.1 us). At ss_cold the precharge
+       brings the outputs from either rail to within 10 mV of mid-rail in 4.5 us (benches/blocks
+       settle and settle_high, schematic), so the first burst starts centred.
+     - sequencer smoke deck tb/seq_cosim.sp, run by make test (reset release with en high)

@@ -12,6 +12,7 @@ from . import network, spectrum, timing
 from .wave import MeasureError, read_wave
 
 BENCHES = ("carrier", "tone", "wake")
+GATE_MARGIN = 0.3
 TONE_COLUMNS = ("vload", "i_data", "q_data", "p0", "p1", "p2", "p3")
 
 
@@ -38,10 +39,35 @@ def load_streams(stim):
         raise MeasureError(f"{path}: unreadable tone streams ({error})") from None
 
 
+def supply(args):
+    """The corner's supply, from --vdd or the sign-off's SIGNOFF_VDD."""
+    text = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("no supply voltage: give --vdd or set SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"supply voltage {text!r} is not a number") from None
+    if not 0.5 < vdd < 2.0:
+        raise MeasureError(f"supply voltage {vdd} V is out of range")
+    return vdd
+
+
 def carrier(wave_dir, stim, args):
     t0, t1 = load_times(stim, "carrier")
-    wave = read_wave(Path(wave_dir) / "carrier.wave", ["vload"])
-    return {"pout_dbm": spectrum.pout_dbm(wave["time"], wave["vload"], t0, t1, args.r_load)}
+    wave = read_wave(Path(wave_dir) / "carrier.wave", ["vload", "gp", "gn"])
+    t = wave["time"]
+    figures = {"pout_dbm": spectrum.pout_dbm(t, wave["vload"], t0, t1, args.r_load)}
+
+    # Keep the precharge's gate side inside the rails, DR-1
+    vdd = supply(args)
+    released = t >= t0
+    margin = timing.rail_margin(vdd, wave["gp"][released], wave["gn"][released])
+    figures["gate_margin_v"] = margin
+    if margin < GATE_MARGIN:
+        raise MeasureError(f"the precharge's gate side comes within {margin:.3f} V of a rail "
+                           f"(at least {GATE_MARGIN} V wanted)")
+    return figures
 
 
 def tone(wave_dir, stim, args):

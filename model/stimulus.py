@@ -35,10 +35,12 @@ def phase_points(k, t_stop, t_on=timebase.T_START, t_off=np.inf, edge=timebase.E
     return pulse_train(starts, timebase.SLOT, t_stop, edge)
 
 
-def clk450_points(t_stop, t_off=np.inf, edge=timebase.EDGE):
+def clk450_points(t_stop, windows=((0.0, np.inf),), edge=timebase.EDGE):
+    """clk450 pulses that start and fall inside one of the (on, off) windows."""
     cycles = int(np.ceil((t_stop - timebase.T_START) / (2 * timebase.PERIOD))) + 1
     starts = [timebase.T_START + 2 * n * timebase.PERIOD for n in range(cycles)]
-    starts = [t for t in starts if t + timebase.PERIOD <= t_off + 1e-15]
+    starts = [t for t in starts
+              if any(on - 1e-15 <= t and t + timebase.PERIOD <= off + 1e-15 for on, off in windows)]
     return pulse_train(starts, timebase.PERIOD, t_stop, edge)
 
 
@@ -117,7 +119,7 @@ def bench_points(kind, window, sample_delay, streams=None):
         t_on = timebase.clock_on(timebase.WAKE_EN)
         for k in range(4):
             sources[f"ph{k}_s"] = phase_points(k, t_end, t_on)
-        sources["clk450_s"] = clk450_points(t_end)
+        sources["clk450_s"] = clk450_points(t_end, ((0.0, timebase.CLOCK_SLEEP_AFTER), (t_on, np.inf)))
         sources["rst_n_s"] = step_points(timebase.WAKE_RESET_RELEASE, t_end)
         sources["en_s"] = step_points(timebase.WAKE_EN, t_end)
     else:
@@ -125,7 +127,8 @@ def bench_points(kind, window, sample_delay, streams=None):
         t_off = timebase.sleep_clock_off()
         for k in range(4):
             sources[f"ph{k}_s"] = phase_points(k, t_end, t_on, t_off)
-        sources["clk450_s"] = clk450_points(t_end, t_off)
+        awake = timebase.SLEEP_RESET_RELEASE + timebase.CLOCK_SLEEP_AFTER
+        sources["clk450_s"] = clk450_points(t_end, ((0.0, awake), (t_on, t_off)))
         sources["rst_n_s"] = step_points(timebase.SLEEP_RESET_RELEASE, t_end)
         sources["en_s"] = window_points(timebase.SLEEP_EN, timebase.sleep_en_off(), t_end)
 

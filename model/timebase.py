@@ -17,7 +17,8 @@ TONE_AMPLITUDE = 0.7
 
 EDGE = 40e-12
 T_START = 0.5e-9
-SAMPLE_DELAY = 150e-12
+# Typical delay from a phase input to the flip-flops' clock edge, from the clock buffer's bench
+SAMPLE_DELAY = 211e-12
 
 # Release the precharge once the nine flip-flops of each line hold data, about 5.5 ns.
 T_RELEASE = 6.0e-9
@@ -28,12 +29,15 @@ SETTLE_PERIODS = 11
 CARRIER_RECORD_PERIODS = 16
 TONE_RECORD_PERIODS = 1
 
-# Wake and sleep benches start in reset. The sequencer ignores en for 2048 clk450 cycles
-# (4.55 us) after reset, and the phases run only from a few periods before en.
-RESET_HOLD_CYCLES = 2048
-WAKE_RESET_RELEASE = 20e-9
-WAKE_EN = 5.6e-6
+# Wake and sleep benches start in reset and run the sequencer built with a 32-cycle reset hold,
+# because every clk450 edge costs a whole-circuit time step. clk450 stops once the sequencer is
+# asleep, and every clock restarts a few periods before en, as a radio restarts its synthesiser.
+BENCH_RESET_HOLD_CYCLES = 32
+CLOCK_SLEEP_AFTER = 300e-9
 CLOCK_LEAD_PERIODS = 9
+
+WAKE_RESET_RELEASE = 20e-9
+WAKE_EN = 1.4e-6
 WAKE_RUN_PERIODS = 54
 
 # The sleep bench holds reset for 1 us to measure the outputs' drift with the precharge
@@ -41,7 +45,7 @@ WAKE_RUN_PERIODS = 54
 # edge after en falls. It then sleeps 20 us and averages the supply over the last 2 us.
 SLEEP_RESET_RELEASE = 1.0e-6
 SLEEP_DRIFT_FROM = 0.2e-6
-SLEEP_EN = 6.6e-6
+SLEEP_EN = 2.4e-6
 SLEEP_BURST_PERIODS = 36
 SLEEP_STOP_EDGES = 5
 SLEEP_HOLD = 20e-6

@@ -124,3 +124,12 @@ def t_wake(t, vload, en, t0, t1, tolerance_db=1.0, final_periods=5, drift_db=0.2
     if rises.size != 1:
         raise MeasureError(f"en must rise exactly once in the wake record, found {rises.size} rises")
     return t_settled - rises[0]
+
+
+def rail_margin(vdd, *waves):
+    """Smallest distance of any sample of the waves to either rail, negative outside the rails."""
+    if not waves or any(np.asarray(w).size == 0 for w in waves):
+        raise MeasureError("no samples to take a rail margin from")
+    low = min(float(np.min(w)) for w in waves)
+    high = max(float(np.max(w)) for w in waves)
+    return min(low, vdd - high)

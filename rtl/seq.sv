@@ -1,7 +1,7 @@
 // Burst sequencer
 
 module seq #(
-  parameter int RESET_HOLD_CYCLES = 2048
+  parameter int RESET_HOLD_CYCLES = 4096
 ) (
   input  logic clk450,
   input  logic rst_n,

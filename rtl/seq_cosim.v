@@ -1,7 +1,7 @@
 // Sequencer for d_cosim
 
 module seq_cosim #(
-  parameter RESET_HOLD_CYCLES = 2048
+  parameter RESET_HOLD_CYCLES = 4096
 ) (
   input  wire [2:0] in_vec,
   output wire [3:0] out_vec

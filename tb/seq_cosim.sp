@@ -9,23 +9,23 @@ Sequencer d_cosim smoke test
 * Each train stops low after a counted number of pulses. Rising edge k crosses vdd/2 at
 * 1.02 ns + k*tclk, and k runs on across the gaps. The first train stops five edges after
 * en falls and the second four.
-vclk1 clk_a 0 PULSE(0 {vdd} 1n 40p 40p {tclk/2-40p} {tclk} 2076)
-vclk2 clk_b clk_a PULSE(0 {vdd} {1n+2090*tclk} 40p 40p {tclk/2-40p} {tclk} 35)
-vclk3 clk450 clk_b PULSE(0 {vdd} {1n+2140*tclk} 40p 40p {tclk/2-40p} {tclk} 45)
+vclk1 clk_a 0 PULSE(0 {vdd} 1n 40p 40p {tclk/2-40p} {tclk} 4124)
+vclk2 clk_b clk_a PULSE(0 {vdd} {1n+4138*tclk} 40p 40p {tclk/2-40p} {tclk} 35)
+vclk3 clk450 clk_b PULSE(0 {vdd} {1n+4188*tclk} 40p 40p {tclk/2-40p} {tclk} 45)
 
 * Reset released with en already high
 vrst rst_n 0 PWL(0 0 5n 0 5.04n {vdd})
 
 * Enable edges
-* Falls cross vdd/2 50 ps after edges 2070, 2120 and 2165, the first rise 50 ps after edge
-* 2100 (worst phase) and the second 100 ps before edge 2150 (best phase).
+* Falls cross vdd/2 50 ps after edges 4118, 4168 and 4213, the first rise 50 ps after edge
+* 4148 (worst phase) and the second 100 ps before edge 4198 (best phase).
 ven en 0 PWL(
 + 0 {vdd}
-+ {1.05n+2070*tclk} {vdd} {1.09n+2070*tclk} 0
-+ {1.05n+2100*tclk} 0 {1.09n+2100*tclk} {vdd}
-+ {1.05n+2120*tclk} {vdd} {1.09n+2120*tclk} 0
-+ {0.90n+2150*tclk} 0 {0.94n+2150*tclk} {vdd}
-+ {1.05n+2165*tclk} {vdd} {1.09n+2165*tclk} 0 )
++ {1.05n+4118*tclk} {vdd} {1.09n+4118*tclk} 0
++ {1.05n+4148*tclk} 0 {1.09n+4148*tclk} {vdd}
++ {1.05n+4168*tclk} {vdd} {1.09n+4168*tclk} 0
++ {0.90n+4198*tclk} 0 {0.94n+4198*tclk} {vdd}
++ {1.05n+4213*tclk} {vdd} {1.09n+4213*tclk} 0 )
 
 * Sequencer
 aseq_in [rst_n en clk450] [seq_rst_n seq_en seq_clk450] seq_adc
@@ -50,7 +50,7 @@ ctap_en tap_en 0 50f
 set num_threads=1
 echo running the transient
 save rst_n en clk450 div_en clk_en pre_en tap_en
-let stop = 1n + 2190 * tclk
+let stop = 1n + 4238 * tclk
 tran 50p $&stop
 
 let failures = 0
@@ -80,7 +80,7 @@ echo "hold_cycles = $&hold_cycles"
 let release_to_tap_ns = release_to_tap * 1e9
 echo "release_to_tap_ns = $&release_to_tap_ns"
 echo "release_to_tap_cycles = $&release_to_tap_cycles"
-if hold_cycles lt 2047.9 or hold_cycles gt 2048.1
+if hold_cycles lt 4095.9 or hold_cycles gt 4096.1
   echo "FAIL burst did not wait for the reset hold"
   let failures = failures + 1
 end
@@ -108,8 +108,8 @@ end
 
 * Sample the enables with the clock stopped
 echo checking shutdown with the clock stopped
-let time_after_5 = 21n + 2075 * tclk
-let time_after_4 = 21n + 2124 * tclk
+let time_after_5 = 21n + 4123 * tclk
+let time_after_4 = 21n + 4172 * tclk
 meas tran div_en_after_5 find v(div_en) at=$&time_after_5
 meas tran clk_en_after_5 find v(clk_en) at=$&time_after_5
 meas tran pre_en_after_5 find v(pre_en) at=$&time_after_5

@@ -81,3 +81,17 @@ def test_rejects_input_beyond_full_scale():
         dsm.modulate(np.array([0.5, 1.2]))
     with pytest.raises(ValueError, match="finite"):
         dsm.modulate(np.array([0.5, np.nan]))
+
+
+def test_taps_remove_band_noise_of_the_modulator():
+    # Take a 65536-sample spectrum; the band is 250 to 450 MHz at 1.8 GS/s
+    count = 1 << 16
+    bits = dsm.modulate(0.7 * np.cos(2 * np.pi * 512 / count * np.arange(count)))
+    power = np.abs(np.fft.rfft(bits * np.hanning(count))) ** 2
+    f = np.fft.rfftfreq(count, 1 / timebase.F_STREAM)
+    band = (f >= 250e6) & (f <= 450e6)
+    taps = np.array([1, 3, 5, 7, 8, 7, 5, 3, 1]) / 40
+    fir = np.abs(np.exp(-2j * np.pi * np.outer(f[band] / timebase.F_STREAM, np.arange(9))) @ taps) ** 2
+    reduction = 10 * np.log10(power[band].sum() / (power[band] * fir).sum())
+    print(f"Hann taps remove {reduction:.1f} dB of the modulator's band noise")
+    assert 23.5 < reduction < 27.0

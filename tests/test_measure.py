@@ -73,10 +73,15 @@ def test_command_fails_on_a_bad_wave(tmp_path, stim, case):
     assert "pout_dbm" not in result.stdout
 
 
+def carrier_wave(path, t, vload, gp=0.6, gn=0.6):
+    """Carrier bench output with the precharge's gate side at the given levels or waves."""
+    write_wave(path, t, {"vload": vload, "gp": np.broadcast_to(gp, t.shape), "gn": np.broadcast_to(gn, t.shape)})
+
+
 def test_command_fails_on_a_short_record(tmp_path, stim):
     t = np.arange(0, 20e-9, 5e-12)
-    write_wave(tmp_path / "carrier.wave", t, {"vload": np.cos(2 * np.pi * timebase.F_CARRIER * t)})
-    result = run_measure("carrier", "--dir", str(tmp_path), "--stim", str(stim))
+    carrier_wave(tmp_path / "carrier.wave", t, np.cos(2 * np.pi * timebase.F_CARRIER * t))
+    result = run_measure("carrier", "--dir", str(tmp_path), "--stim", str(stim), "--vdd", "1.2")
     assert result.returncode == 1
     assert "not covered" in result.stderr
 
@@ -91,10 +96,43 @@ def test_command_needs_a_folder_and_the_stimulus(tmp_path, stim):
 
 def test_carrier_from_signoff_dir(tmp_path, stim):
     t = np.arange(0, 31e-9, 4e-12)
-    write_wave(tmp_path / "carrier.wave", t, {"vload": 0.5 * np.sin(2 * np.pi * timebase.F_CARRIER * t)})
-    result = run_measure("carrier", "--stim", str(stim), env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    carrier_wave(tmp_path / "carrier.wave", t, 0.5 * np.sin(2 * np.pi * timebase.F_CARRIER * t), 0.55, 0.7)
+    result = run_measure("carrier", "--stim", str(stim),
+                         env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
+    print(result.stdout)
     assert result.returncode == 0
     assert figures(result.stdout)["pout_dbm"] == pytest.approx(3.979, abs=0.01)
+    assert figures(result.stdout)["gate_margin_v"] == pytest.approx(0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("gp, gn", [(0.25, 0.6), (0.6, 0.25), (0.6, 0.95), (0.95, 0.6)])
+def test_carrier_fails_when_a_gate_node_nears_a_rail(tmp_path, stim, gp, gn):
+    t = np.arange(0, 31e-9, 4e-12)
+    carrier_wave(tmp_path / "carrier.wave", t, 0.5 * np.sin(2 * np.pi * timebase.F_CARRIER * t), gp, gn)
+    result = run_measure("carrier", "--dir", str(tmp_path), "--stim", str(stim), "--vdd", "1.2")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "0.250 V of a rail" in result.stderr
+
+
+def test_gate_margin_ignores_the_start_before_the_record(tmp_path, stim):
+    t = np.arange(0, 31e-9, 4e-12)
+    gp = np.where(t < 5e-9, 0.05, 0.6)
+    carrier_wave(tmp_path / "carrier.wave", t, 0.5 * np.sin(2 * np.pi * timebase.F_CARRIER * t), gp)
+    result = run_measure("carrier", "--dir", str(tmp_path), "--stim", str(stim), "--vdd", "1.2")
+    assert result.returncode == 0
+    assert figures(result.stdout)["gate_margin_v"] == pytest.approx(0.6, abs=1e-4)
+
+
+@pytest.mark.parametrize("environment, message", [({}, "no supply voltage"), ({"SIGNOFF_VDD": "tt"}, "not a number"),
+                                                   ({"SIGNOFF_VDD": "12"}, "out of range")])
+def test_carrier_needs_a_valid_supply(tmp_path, stim, environment, message):
+    t = np.arange(0, 31e-9, 4e-12)
+    carrier_wave(tmp_path / "carrier.wave", t, 0.5 * np.sin(2 * np.pi * timebase.F_CARRIER * t))
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    result = run_measure("carrier", "--dir", str(tmp_path), "--stim", str(stim), env={**env, **environment})
+    assert result.returncode == 1
+    assert message in result.stderr
 
 
 def shifted(points, delay):

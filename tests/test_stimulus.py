@@ -165,7 +165,9 @@ set wr_singlescale
 set wr_vecnames
 run
 let vload = v(ph0_s) - v(ph2_s)
-wrdata {tmp_path}/carrier.wave vload
+let gp = 0.6 + 0 * v(ph0_s)
+let gn = 0.6 + 0 * v(ph0_s)
+wrdata {tmp_path}/carrier.wave vload gp gn
 .endc
 .end
 """)
@@ -173,7 +175,7 @@ wrdata {tmp_path}/carrier.wave vload
     amplitude = 1.2 * 4 * np.sin(np.pi / 4) / np.pi * np.sinc(timebase.EDGE / PERIOD)
     expected = 10 * np.log10(amplitude**2 / 100 / 1e-3)
     result = subprocess.run(["python3", "-m", "model.measure", "carrier", "--dir", str(tmp_path),
-                             "--stim", str(tmp_path / "stim")],
+                             "--stim", str(tmp_path / "stim"), "--vdd", "1.2"],
                             capture_output=True, text=True, cwd=ROOT)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
@@ -211,3 +213,15 @@ def test_wake_phases_start_before_en():
     print(f"phases start {(en_rise - first) * 1e9:.3f} ns before en")
     assert 9 * timebase.PERIOD <= en_rise - first < 10 * timebase.PERIOD
     assert crossing_times(sources["rst_n_s"], rising=True)[0] == pytest.approx(timebase.WAKE_RESET_RELEASE)
+
+
+def test_clk450_sleeps_between_the_hold_and_the_burst():
+    window = timebase.wake_window()
+    sources = stimulus.bench_points("wake", window, timebase.SAMPLE_DELAY)
+    rises = np.array(crossing_times(sources["clk450_s"], rising=True))
+    gap = np.diff(rises).max()
+    hold_end = timebase.WAKE_RESET_RELEASE + (timebase.BENCH_RESET_HOLD_CYCLES + 4) * 2 * timebase.PERIOD
+    print(f"clk450 stops {rises[rises < timebase.WAKE_EN].max() * 1e9:.1f} ns, longest gap {gap * 1e9:.1f} ns")
+    assert rises[0] < hold_end < timebase.CLOCK_SLEEP_AFTER
+    assert gap > 0.5e-6
+    assert timebase.clock_on(timebase.WAKE_EN) <= rises[rises > timebase.CLOCK_SLEEP_AFTER][0] < timebase.WAKE_EN

@@ -20,7 +20,7 @@ synchroniser, and every transition below uses the synchronised en.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| RESET_HOLD_CYCLES | 2048 | Cycles after reset release during which en is ignored (4.55 us) |
+| RESET_HOLD_CYCLES | 4096 | Cycles after reset release during which en is ignored (9.1 us) |
 
 ## States
 
@@ -52,7 +52,7 @@ the input against the clock.
 | From | To | Edge | Time |
 |---|---|---|---|
 | rst_n rising | div_en and pre_en rising | 3rd | 4.4 to 6.7 ns |
-| div_en rising | first possible clk_en rising | 2048th | 4.55 us |
+| div_en rising | first possible clk_en rising | 4096th | 9.1 us |
 | en rising | clk_en rising | 3rd | 4.4 to 6.7 ns |
 | en rising | pre_en falling | 7th | 13.3 to 15.6 ns |
 | en rising | tap_en rising | 8th | 15.6 to 17.8 ns |
@@ -63,9 +63,9 @@ the input against the clock.
 ### Reset hold
 
 After reset is released the sequencer waits in HOLD with the precharge on for RESET_HOLD_CYCLES
-cycles (2048, 4.55 us), whatever en does. This lets the precharge settle the outputs from either
+cycles (4096, 9.1 us), whatever en does. This lets the precharge settle the outputs from either
 rail at the slow cold corner before the first burst. If en is already high when reset is released,
-clk_en rises exactly 2048 cycles after div_en. Wake-up from an ordinary sleep does not wait.
+clk_en rises exactly 4096 cycles after div_en. Wake-up from an ordinary sleep does not wait.
 
 ### Stopping the clock
 
@@ -109,10 +109,10 @@ en falls. It prints each figure, prints `failures = N` last and exits with statu
 
 | Figure | Result |
 |---|---|
-| hold_cycles (div_en to clk_en) | 2048 |
-| release_to_tap_cycles | 2055.3 |
+| hold_cycles (div_en to clk_en) | 4096 |
+| release_to_tap_cycles | 4103.3 |
 | en_to_tap_worst_ns | 17.87 (8.04 cycles) |
-| en_to_tap_best_ns | 15.79 (7.10 cycles) |
+| en_to_tap_best_ns | 15.79 (7.11 cycles) |
 | sleep_after_5_edges | 1 |
 | awake_after_4_edges | 1 |
 | sleep_at_end | 1 |

@@ -1,0 +1,118 @@
+# jinfirpa
+
+jinfirpa is a differential switched-capacitor pre-power amplifier for a 900 MHz transmitter on IHP
+SG13G2. It uses sg13_lv devices only and runs from 1.08 to 1.32 V over -40 to 85 C. Its array of
+80 unit cap_cmim capacitors is both the D/A converter and the band filter: nine taps, weighted
+1 3 5 7 8 7 5 3 1 after a Hann window, each drive their own share of the array with a one-bit,
+second-order delta-sigma I or Q stream at 1.8 GS/s. Between bursts it sleeps with its outputs held
+at mid-rail. The scheme is the switched-capacitor FIR power amplifier of "Highly Parallel Digital RF
+Transmitter with Switch-Mode Power Amplifier and Embedded Band Filter in 28nm FD-SOI CMOS"
+(sections 3.3 and 4.2), rebuilt for this kit.
+
+Each tap sends I, -Q, -I and Q in the four 277.8 ps slots of a carrier period, so the output is
+Re{(I + jQ) exp(j wc t)}, and a baseband tone above DC appears above the carrier.
+
+```
+             tapslice k (k = 1..9)
+            +--------------------------------------+
+ din_i ---->| tspc_ff (I) --+                      |     pacore
+ din_q ---->| tspc_ff (Q) --+--> upmux --> rfp_k --|---> w_k unit drivers --> w_k cap_cmim --+--> outp
+            |   qi, qq to slice k+1       rfn_k ---|---> w_k unit drivers --> w_k cap_cmim --+--> outn
+            +--------------------------------------+                                       |
+ ph0..ph3 --> clkbuf --> p0..p3, clk_i, clk_q, sleep                       precharge -------+
+ clk450, rst_n, en --> seq (SystemVerilog) --> div_en, clk_en, pre_en, tap_en
+ outp, outn --> matching network (user's, lumped in the benches) --> 50 ohm
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| din_i, din_q | input | One-bit I and Q streams, 1.8 GS/s each |
+| ph0, ph1, ph2, ph3 | input | 25 % quadrature phases at 900 MHz |
+| clk_en, tap_en, pre_en, div_en | input | From the sequencer (rtl/seq.sv) |
+| vdda | supply | Drivers and array, 1.08 to 1.32 V |
+| vddd | supply | Clock buffer, tap slices and precharge, at the same voltage |
+| vss | ground | Common ground |
+| outp, outn | output | Top plates of the array, to the matching network |
+
+The outputs swing beyond both rails (about -1.1 to +2.3 V at tt), so only capacitors and rhigh
+resistors touch them inside the IP, and the pad ring's protection must tolerate that swing.
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated wire
+loads, no layout extracted) in the run `signoff run signoff/jinfirpa.toml` of this commit's tree,
+unless its row names a block bench. The real-number model is not built yet, so no figure comes from
+it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot
+(1.32 V, 85 C), and the mismatch rows take 8 fixed-seed samples at tt.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Output power, full-scale carrier (dBm) | at least -2, +2 at tt (stretch) | 5.06 | 3.88 | 3.71 | 5.80 | carrier |
+| Output power, 8 mismatch samples (dBm) | at least -2 | 5.06 to 5.07 | | | | carrier |
+| Supply power, 0.7 tone (mW) | at most 26 at tt | 12.2 | 9.6 | 9.5 | 15.3 | tone |
+| Supply power, full-scale carrier (mW) | | 12.7 | 9.7 | 9.7 | 16.1 | carrier |
+| Image rejection (dBc) | at least 30 | 37.6 | 32.5 | 32.1 | 41.6 | tone |
+| Image rejection, 8 mismatch samples (dBc) | at least 30 | 31.6 to 42.0 | | | | tone |
+| Noise 250 to 450 MHz from the carrier, below one tap (dB) | at least 20 | 22.8 | 21.9 | 22.0 | 23.2 | tone |
+| Tone power, A = 0.7 (dBm) | | -1.60 | -3.44 | -3.69 | -0.60 | tone |
+| Wake-up, en to within 1 dB (ns) | at most 30 | 18.5 | 18.8 | 18.7 | 18.3 | wake |
+| Sleep current, clocks stopped (uA) | at most 20 at ff_hot | | | | 6.8 | sleep |
+| Set-up margin of the I and Q data to their phases (ps) | | 151 | 70 | 85 | 196 | tone |
+| Hold margin after the phases (ps) | | 58 | 131 | 104 | 40 | tone |
+| Output swing, outp and outn (V) | | -1.12 to 2.27 | -0.92 to 1.94 | -0.89 to 1.91 | -1.21 to 2.49 | carrier |
+| Precharge gate side, distance to the nearest rail (V) | at least 0.3 | 0.58 | 0.53 | 0.53 | 0.64 | carrier |
+| Output drift, precharge released in a burst (mV/ms) | | | | | 15 | benches/blocks leak |
+| Precharge settling, a rail to 10 mV from mid-rail (us) | | | 4.5 | | | benches/blocks settle |
+
+The tone sits 20 log10(A/sqrt 2) below the full-scale carrier, 6.1 dB at A = 0.7. The noise figure
+is referred back to the array through the bench's matching network, and it compares spectra of one
+tone period (71.1 ns), so it is not a power spectral density. The output swing must be tolerated by
+the pad ring. The image rejection leaves 1.6 dB of margin in the worst mismatch sample, and the
+noise figure 1.9 dB at ss_cold.
+
+### Operating rules
+
+| Rule | Value |
+|---|---|
+| clk450 must run after en falls, before every clock stops | 5 rising edges |
+| en is ignored after reset release while the precharge settles | 4096 clk450 cycles (9.1 us) |
+| Clocks must run before en rises | The benches start them 9 carrier periods (10 ns) ahead |
+| Longest burst for 100 mV of common-mode drift, ff_hot | about 6 ms |
+| Shortest sleep to bring 100 mV of drift back to 10 mV, ss_cold | 2.6 us |
+
+### CPU time
+
+Each run is one ngspice thread. In the sign-off run above, on 8 cores, a carrier run took 73 to 96 s,
+a tone run 212 to 275 s, a wake run 358 to 439 s and the sleep run 608 s, all wall time of a
+single-threaded run. The whole `signoff run` took 17.6 minutes and 108 CPU minutes, under the
+20-minute budget for CI on 8 cores. The wake and sleep runs exceed the 6-minute budget of one
+whole-circuit run, because each clk450 edge and each microsecond of sleep costs whole-circuit time
+steps.
+
+## Use
+
+You need the tools of this machine's image: ngspice 45 with d_cosim, Verilator, Python 3 with numpy
+and pytest, and `signoff`, the project's sign-off command. Two commands do all the work:
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the stimuli and the sequencer library, runs the full-scale carrier at typical and prints its output power |
+| `make test` | Runs the unit tests and then `signoff run` on every configuration in signoff/ (what CI runs) |
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the list in signoff/pending, which CI prints. While you design,
+`signoff sim signoff/jinfirpa.toml BENCH --corner tt --samples 0` runs one bench at one corner.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | One subcircuit a file: the leaves clkbuf, tspc_ff, upmux, pacore, precharge, and the levels tapslice and jinfirpa |
+| benches/ | The carrier, tone, wake and sleep decks, their harness (package, matching network, load) and the sequencer's d_cosim lines; benches/blocks/ holds the blocks' own design benches |
+| rtl/, tb/ | The sequencer, its d_cosim wrapper and its smoke deck |
+| model/ | The modulator, the stimulus writer, the network model and the spectrum and timing measures |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| tests/ | Unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | The design review and the notes on design failures |
