@@ -3,6 +3,9 @@
 .subckt clkbuf ph0 ph1 ph2 ph3 clk_en vddd vss p0 p1 p2 p3 clk_i clk_q sleep
 
 * retime clk_en while ph2 is high
+* Every enable latch is also cleared at once while clk_en is low, because the clocks may stop with a
+* phase high, which would hold its latch closed and its phase on. The taps are already idle then.
+xmprc lr clk_en vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clear, beats the keeper's 0.15 um stack
 xmpra r_a clk_en vddd vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ same as the phase latches
 xmprb lr ph2_b r_a vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ open while ph2 is high
 xmnrb lr ph2 r_b vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ open while ph2 is high
@@ -21,6 +24,7 @@ xmpl0b lp0a en_r vddd vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.
 xmpl0c lb0 ph0 lp0a vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ open while ph0 is low
 xmnl0c lb0 ph0_b ln0a vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ open while ph0 is low
 xmnl0b ln0a en_r vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ half of the pmos
+xmpl0g lb0 clk_en vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clear, outruns the input stack once the latch before it clears
 xmpl0d en0 lb0 vddd vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the NAND and the keeper
 xmnl0d en0 lb0 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of the pmos
 xmpl0e lp0b en0 vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper, minimum size
@@ -51,6 +55,7 @@ xmpl1b lp1a en0 vddd vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.2
 xmpl1c lb1 ph1 lp1a vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ open while ph1 is low
 xmnl1c lb1 ph1_b ln1a vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ open while ph1 is low
 xmnl1b ln1a en0 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ half of the pmos
+xmpl1g lb1 clk_en vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clear, outruns the input stack once the latch before it clears
 xmpl1d en1 lb1 vddd vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the NAND and the keeper
 xmnl1d en1 lb1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of the pmos
 xmpl1e lp1b en1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper, minimum size
@@ -81,6 +86,7 @@ xmpl2b lp2a en1 vddd vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.2
 xmpl2c lb2 ph2 lp2a vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ open while ph2 is low
 xmnl2c lb2 ph2_b ln2a vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ open while ph2 is low
 xmnl2b ln2a en1 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ half of the pmos
+xmpl2g lb2 clk_en vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clear, outruns the input stack once the latch before it clears
 xmpl2d en2 lb2 vddd vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the NAND and the keeper
 xmnl2d en2 lb2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of the pmos
 xmpl2e lp2b en2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper, minimum size
@@ -111,6 +117,7 @@ xmpl3b lp3a en2 vddd vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.2
 xmpl3c lb3 ph3 lp3a vddd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ open while ph3 is low
 xmnl3c lb3 ph3_b ln3a vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ open while ph3 is low
 xmnl3b ln3a en2 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ half of the pmos
+xmpl3g lb3 clk_en vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clear, outruns the input stack once the latch before it clears
 xmpl3d en3 lb3 vddd vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ drives the NAND and the keeper
 xmnl3d en3 lb3 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of the pmos
 xmpl3e lp3b en3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper, minimum size

@@ -31,8 +31,9 @@ the fix is built into the first cut. The last column names the bench or test tha
      - The sequencer keeps the release. With the precharge released in a burst the outputs drift
        15 mV/ms at ff_hot, so a burst may last about 6 ms for 100 mV. The precharge takes 2.6 us
        to bring 100 mV back to 10 mV at ss_cold. The wake bench sleeps 1.3 us before en rises.
-     - benches/blocks leak (ff_hot) and settle (ss_cold), schematic; sleep bench
-       (out_drift_mv_per_ms, in reset with the divider off); wake bench
+     - benches/blocks leak (ff_hot) and settle (ss_cold), schematic, which run without the
+       sign-off's 100 Gohm node shunts because those alone would move the outputs about 6 mV/ms;
+       wake bench
    * - DR-3
      - With the clocks stopped low, the TSPC node after the precharged one floats to mid-rail at
        85 C and half-opens the next inverters. A 330 kohm divider drawn is only 216 kohm at bcs
@@ -84,8 +85,9 @@ the fix is built into the first cut. The last column names the bench or test tha
      - A user who stops every clock together with en leaves the sequencer in a burst, with clk_en
        and tap_en high, the flip-flop clamps off and the outputs not held at mid-rail.
      - serious
-     - The datasheet states the rule: clk450 must run for at least 5 rising edges after en falls.
-       The sleep bench enters sleep from a burst and stops the clocks at exactly that count.
+     - The datasheet states the rule: clk450 must run for 6 rising edges after en falls (5 in
+       simulation and one for the synchroniser's aperture). The sleep bench enters sleep from a
+       burst, with en falling 20 ps after an edge, and freezes every clock just after the sixth.
      - sleep bench, row sleep_current
    * - R2-3
      - With en high at reset release, the first burst starts about 16 ns after the precharge turns
@@ -95,3 +97,45 @@ the fix is built into the first cut. The last column names the bench or test tha
        brings the outputs from either rail to within 10 mV of mid-rail in 4.5 us (benches/blocks
        settle and settle_high, schematic), so the first burst starts centred.
      - sequencer smoke deck tb/seq_cosim.sp, run by make test (reset release with en high)
+   * - C-1
+     - The clocks may stop with one phase high. Its gating latch is then closed and still enabled,
+       so the phase, clk_i or clk_q and nine flip-flop clocks stay high while sleep turns the clamps
+       on against driven nodes, 25 to 116 uA a flip-flop at ff_hot. An edge inside the
+       synchroniser's aperture also makes five edges after en falls too few.
+     - blocker
+     - clk_en low clears every enable latch of the clock buffer at once, while the enable still
+       runs in order. The rule is six clk450 edges, and the sleep bench freezes every clock with
+       ph0 high.
+     - sleep bench, row sleep_current, and its figures p0..p3, clk_i and clk_q asleep
+   * - C-2
+     - The one-bit modulator's noise does not follow (1 - z^-1)^2 between 250 and 450 MHz from the
+       carrier, so the taps give about 24.5 dB, not the 27.0 dB budget, and the 26 dB stretch
+       fails.
+     - minor
+     - The budget is the modulator's own, 24.0 dB in a long spectrum. The stretch row stays
+       printed and unmet.
+     - test_taps_remove_band_noise_of_the_modulator (model); tone bench nr_db
+   * - C-3
+     - Dividing the load spectrum by the network from outp and outn to the load would leave the
+       array's top-plate response in the measured path only, and understate the figure by 3.5 dB.
+     - minor
+     - None needed. The network that the measure divides by runs from the bottom-plate source
+       through the array capacitance to the load, so the whole path is referred back.
+     - test_nr_of_a_known_noise_gain
+   * - C-4
+     - With a 1.1 us time constant at ss_cold, 100 mV of drift takes about 2.5 us to fall to 10 mV,
+       not the 0.5 us that the plan states.
+     - minor
+     - The shortest sleep is stated as 2.6 us at ss_cold.
+     - benches/blocks settle (ss_cold, schematic); README operating rules
+   * - C-5
+     - ngspice takes the print step as the largest step, so a 20 us sleep would take hours.
+     - minor
+     - Every deck sets its largest step. The sleep run's CPU time is recorded.
+     - sign-off run times in the README
+   * - C-6
+     - en always rose mid-cycle of clk450, so the wake bench never saw the synchroniser's slowest
+       case, about 1.1 ns later.
+     - minor
+     - en changes 20 ps after a clk450 rising edge in the wake and sleep benches.
+     - wake bench, row wake; test_wake_phases_start_before_en

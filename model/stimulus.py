@@ -75,6 +75,16 @@ def window_points(t_rise, t_fall, t_stop, edge=timebase.EDGE):
             (t_fall + half, 0), (t_stop, 0)]
 
 
+def frozen(points, t_freeze, t_stop):
+    """The same waveform up to t_freeze, then held at its level there."""
+    times = np.array([t for t, _ in points])
+    levels = np.array([level for _, level in points], dtype=float)
+    held = float(np.interp(t_freeze, times, levels))
+    if held not in (0.0, 1.0):
+        raise ValueError(f"a clock would freeze mid-edge at {t_freeze * 1e9:.4f} ns")
+    return [(t, level) for t, level in points if t < t_freeze] + [(t_freeze, int(held)), (t_stop, int(held))]
+
+
 def level_text(level):
     return "{vdd}" if level else "0"
 
@@ -124,11 +134,11 @@ def bench_points(kind, window, sample_delay, streams=None):
         sources["en_s"] = step_points(timebase.WAKE_EN, t_end)
     else:
         t_on = timebase.clock_on(timebase.SLEEP_EN)
-        t_off = timebase.sleep_clock_off()
-        for k in range(4):
-            sources[f"ph{k}_s"] = phase_points(k, t_end, t_on, t_off)
+        t_freeze = timebase.sleep_freeze()
         awake = timebase.SLEEP_RESET_RELEASE + timebase.CLOCK_SLEEP_AFTER
-        sources["clk450_s"] = clk450_points(t_end, ((0.0, awake), (t_on, t_off)))
+        for k in range(4):
+            sources[f"ph{k}_s"] = frozen(phase_points(k, t_end, t_on), t_freeze, t_end)
+        sources["clk450_s"] = frozen(clk450_points(t_end, ((0.0, awake), (t_on, np.inf))), t_freeze, t_end)
         sources["rst_n_s"] = step_points(timebase.SLEEP_RESET_RELEASE, t_end)
         sources["en_s"] = window_points(timebase.SLEEP_EN, timebase.sleep_en_off(), t_end)
 
@@ -156,9 +166,7 @@ def param_text(windows):
         lines += [f".param t_stop_{kind}={window.t_stop:.12e}",
                   f".param t_rec0_{kind}={window.t_rec0:.12e}",
                   f".param t_rec1_{kind}={window.t_rec1:.12e}"]
-    lines += [f".param t_en_wake={timebase.WAKE_EN:.12e}",
-              f".param t_drift0_sleep={timebase.SLEEP_DRIFT_FROM:.12e}",
-              f".param t_drift1_sleep={timebase.SLEEP_RESET_RELEASE:.12e}"]
+    lines.append(f".param t_en_wake={timebase.WAKE_EN:.12e}")
     return "\n".join(lines) + "\n"
 
 

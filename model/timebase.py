@@ -32,22 +32,24 @@ TONE_RECORD_PERIODS = 1
 # Wake and sleep benches start in reset and run the sequencer built with a 32-cycle reset hold,
 # because every clk450 edge costs a whole-circuit time step. clk450 stops once the sequencer is
 # asleep, and every clock restarts a few periods before en, as a radio restarts its synthesiser.
+# en changes 20 ps after a clk450 rising edge, so the synchroniser waits the longest.
 BENCH_RESET_HOLD_CYCLES = 32
 CLOCK_SLEEP_AFTER = 300e-9
 CLOCK_LEAD_PERIODS = 9
+EN_AFTER_EDGE = 20e-12
 
 WAKE_RESET_RELEASE = 20e-9
-WAKE_EN = 1.4e-6
+WAKE_NEAR = 1.4e-6
 WAKE_RUN_PERIODS = 54
 
-# The sleep bench holds reset for 1 us to measure the outputs' drift with the precharge
-# released, wakes, runs a short burst, and stops every clock at exactly the fifth clk450 rising
-# edge after en falls. It then sleeps 20 us and averages the supply over the last 2 us.
-SLEEP_RESET_RELEASE = 1.0e-6
-SLEEP_DRIFT_FROM = 0.2e-6
-SLEEP_EN = 2.4e-6
+# The sleep bench wakes from reset and runs a short burst. Every clock then freezes 50 ps after
+# the sixth clk450 rising edge after en falls, the datasheet's minimum, with ph0 and clk450 held
+# high. It then sleeps 20 us and averages the supply over the last 2 us.
+SLEEP_RESET_RELEASE = 20e-9
+SLEEP_EN = 1.4e-6
 SLEEP_BURST_PERIODS = 36
-SLEEP_STOP_EDGES = 5
+SLEEP_STOP_EDGES = 6
+SLEEP_FREEZE_AFTER = 50e-12
 SLEEP_HOLD = 20e-6
 SLEEP_AVERAGE = 2e-6
 
@@ -73,6 +75,14 @@ def tone_window(tone_periods=TONE_RECORD_PERIODS):
     return Window(t_stop=t_rec1, t_rec0=t_rec0, t_rec1=t_rec1)
 
 
+def clk450_edge_after(t):
+    """First clk450 rising edge at or after t."""
+    return T_START + np.ceil((t - T_START) / (2 * PERIOD) - 1e-9) * 2 * PERIOD
+
+
+WAKE_EN = float(clk450_edge_after(WAKE_NEAR) + EN_AFTER_EDGE)
+
+
 def wake_window(t_en=WAKE_EN, run_periods=WAKE_RUN_PERIODS):
     t_stop = t_en + run_periods * PERIOD
     return Window(t_stop=t_stop, t_rec0=t_en - CLOCK_LEAD_PERIODS * PERIOD, t_rec1=t_stop)
@@ -85,18 +95,17 @@ def clock_on(t_en, lead_periods=CLOCK_LEAD_PERIODS):
 
 
 def sleep_en_off(t_en=SLEEP_EN, burst_periods=SLEEP_BURST_PERIODS):
-    return t_en + burst_periods * PERIOD
+    return float(clk450_edge_after(t_en + burst_periods * PERIOD) + EN_AFTER_EDGE)
 
 
-def sleep_clock_off(t_en=SLEEP_EN, burst_periods=SLEEP_BURST_PERIODS, edges=SLEEP_STOP_EDGES):
-    """Falling edge of clk450 after its given rising edge past en falling; clocks stop there."""
-    t_off = sleep_en_off(t_en, burst_periods)
-    first = np.ceil((t_off - T_START) / (2 * PERIOD))
-    return T_START + (first + edges - 1) * 2 * PERIOD + PERIOD
+def sleep_freeze(t_en=SLEEP_EN, burst_periods=SLEEP_BURST_PERIODS, edges=SLEEP_STOP_EDGES):
+    """Instant every clock freezes, just after the given clk450 rising edge past en falling."""
+    first = clk450_edge_after(sleep_en_off(t_en, burst_periods))
+    return float(first + (edges - 1) * 2 * PERIOD + SLEEP_FREEZE_AFTER)
 
 
 def sleep_window(t_en=SLEEP_EN, burst_periods=SLEEP_BURST_PERIODS):
-    t_stop = sleep_clock_off(t_en, burst_periods) + SLEEP_HOLD
+    t_stop = sleep_freeze(t_en, burst_periods) + SLEEP_HOLD
     return Window(t_stop=t_stop, t_rec0=t_stop - SLEEP_AVERAGE, t_rec1=t_stop)
 
 

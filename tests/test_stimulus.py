@@ -131,7 +131,7 @@ def test_written_files(tmp_path):
 
     # Check the times
     params = dict(re.findall(r"^\.param (\w+)=(\S+)$", (tmp_path / "times.inc").read_text(), flags=re.M))
-    names = {"t_start", "t_release", "t_en_wake", "t_drift0_sleep", "t_drift1_sleep"} | {f"{time}_{kind}" for kind in stimulus.KINDS
+    names = {"t_start", "t_release", "t_en_wake"} | {f"{time}_{kind}" for kind in stimulus.KINDS
                                          for time in ("t_stop", "t_rec0", "t_rec1")}
     assert set(params) == names
     assert float(params["t_rec1_tone"]) - float(params["t_rec0_tone"]) == pytest.approx(
@@ -183,26 +183,36 @@ wrdata {tmp_path}/carrier.wave vload gp gn
     assert figure == pytest.approx(expected, abs=0.02)
 
 
-def test_sleep_clocks_stop_at_the_fifth_edge_after_en_falls():
+def test_sleep_clocks_freeze_at_the_sixth_edge_after_en_falls():
     window = timebase.sleep_window()
     sources = stimulus.bench_points("sleep", window, timebase.SAMPLE_DELAY)
     en_fall = crossing_times(sources["en_s"], rising=False)
     assert en_fall == pytest.approx([timebase.sleep_en_off()])
     clk_rises = np.array(crossing_times(sources["clk450_s"], rising=True))
+    before = clk_rises[clk_rises < en_fall[0]]
     after = clk_rises[clk_rises > en_fall[0]]
-    print(f"clk450 rising edges after en falls: {after.size}, last falls at "
-          f"{crossing_times(sources['clk450_s'], rising=False)[-1] * 1e9:.3f} ns")
+    print(f"en falls {(en_fall[0] - before[-1]) * 1e12:.1f} ps after an edge; "
+          f"{after.size} edges follow before the clocks freeze")
+    assert en_fall[0] - before[-1] == pytest.approx(timebase.EN_AFTER_EDGE, abs=1e-15)
     assert after.size == timebase.SLEEP_STOP_EDGES
-    assert after[0] - en_fall[0] < 2 * timebase.PERIOD
 
-    # Phases stop with whole pulses, no later than the clock
-    for k in range(4):
-        rises = crossing_times(sources[f"ph{k}_s"], rising=True)
-        falls = crossing_times(sources[f"ph{k}_s"], rising=False)
-        assert len(rises) == len(falls) > 0
-        assert np.allclose(np.array(falls) - np.array(rises), timebase.SLOT)
-        assert falls[-1] <= timebase.sleep_clock_off() + 1e-15
-        assert rises[0] >= timebase.clock_on(timebase.SLEEP_EN) - 1e-15
+    # Frozen with ph0 and clk450 high, every other phase low
+    t_freeze = timebase.sleep_freeze()
+    assert t_freeze - after[-1] == pytest.approx(timebase.SLEEP_FREEZE_AFTER, abs=1e-15)
+    for node, high in (("ph0_s", 1), ("ph1_s", 0), ("ph2_s", 0), ("ph3_s", 0), ("clk450_s", 1)):
+        points = sources[node]
+        assert points[-1][1] == high
+        assert all(t <= t_freeze + 1e-15 for t, _ in points[:-1])
+        assert level(points, t_freeze + 1e-9) == high
+
+
+def test_a_clock_never_freezes_mid_edge():
+    points = stimulus.clk450_points(10e-9)
+    rise = crossing_times(points, rising=True)[1]
+    with pytest.raises(ValueError, match="mid-edge"):
+        stimulus.frozen(points, rise, 10e-9)
+    assert stimulus.frozen(points, rise + 0.1e-9, 10e-9)[-1] == (10e-9, 1)
+    assert stimulus.frozen(points, rise - 0.1e-9, 10e-9)[-1] == (10e-9, 0)
 
 
 def test_wake_phases_start_before_en():
@@ -212,6 +222,8 @@ def test_wake_phases_start_before_en():
     en_rise = crossing_times(sources["en_s"], rising=True)[0]
     print(f"phases start {(en_rise - first) * 1e9:.3f} ns before en")
     assert 9 * timebase.PERIOD <= en_rise - first < 10 * timebase.PERIOD
+    clk_rises = np.array(crossing_times(sources["clk450_s"], rising=True))
+    assert en_rise - clk_rises[clk_rises < en_rise][-1] == pytest.approx(timebase.EN_AFTER_EDGE, abs=1e-15)
     assert crossing_times(sources["rst_n_s"], rising=True)[0] == pytest.approx(timebase.WAKE_RESET_RELEASE)
 
 

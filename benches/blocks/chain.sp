@@ -55,10 +55,10 @@ xln9 rfn9 vdda vss tapload units=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save ph0 ph1 ph2 ph3 p0 p1 p2 p3 clk_i clk_q din_i din_q sleep qi1 qq1 xs1.i xs1.ib xs1.q xs1.qb rfp1 rfn1 qi2 qq2 xs2.i xs2.ib xs2.q xs2.qb rfp2 rfn2 qi3 qq3 xs3.i xs3.ib xs3.q xs3.qb rfp3 rfn3 qi4 qq4 xs4.i xs4.ib xs4.q xs4.qb rfp4 rfn4 qi5 qq5 xs5.i xs5.ib xs5.q xs5.qb rfp5 rfn5 qi6 qq6 xs6.i xs6.ib xs6.q xs6.qb rfp6 rfn6 qi7 qq7 xs7.i xs7.ib xs7.q xs7.qb rfp7 rfn7 qi8 qq8 xs8.i xs8.ib xs8.q xs8.qb rfp8 rfn8 qi9 qq9 xs9.i xs9.ib xs9.q xs9.qb rfp9 rfn9 xs5.xmux.a0 xs5.xmux.a1 xs5.xmux.a2 xs5.xmux.a3 xs5.xmux.sp xs5.xmux.dp xs5.xmux.dp1 xs5.xmux.dp2 xs5.xmux.rfp_d xs5.xmux.e0 xs5.xmux.e1 xs5.xmux.e2 xs5.xmux.e3 xs5.xmux.sn xs5.xmux.dn xs5.xmux.dn1 xs5.xmux.dn2 xs5.xmux.rfn_d vvdd#branch
+save ph0 ph1 ph2 ph3 p0 p1 p2 p3 clk_i clk_q din_i din_q sleep qi1 qq1 xs1.i xs1.ib xs1.q xs1.qb rfp1 rfn1 qi2 qq2 xs2.i xs2.ib xs2.q xs2.qb rfp2 rfn2 qi3 qq3 xs3.i xs3.ib xs3.q xs3.qb rfp3 rfn3 qi4 qq4 xs4.i xs4.ib xs4.q xs4.qb rfp4 rfn4 qi5 qq5 xs5.i xs5.ib xs5.q xs5.qb rfp5 rfn5 qi6 qq6 xs6.i xs6.ib xs6.q xs6.qb rfp6 rfn6 qi7 qq7 xs7.i xs7.ib xs7.q xs7.qb rfp7 rfn7 qi8 qq8 xs8.i xs8.ib xs8.q xs8.qb rfp8 rfn8 qi9 qq9 xs9.i xs9.ib xs9.q xs9.qb rfp9 rfn9 xs5.xmux.a0 xs5.xmux.a1 xs5.xmux.a2 xs5.xmux.a3 xs5.xmux.sp xs5.xmux.dp xs5.xmux.dp1 xs5.xmux.dp2 xs5.xmux.e0 xs5.xmux.e1 xs5.xmux.e2 xs5.xmux.e3 xs5.xmux.sn xs5.xmux.dn xs5.xmux.dn1 xs5.xmux.dn2 vvdd#branch
 tran 10p 17n
 linearize
-wrdata chain.txt ph0 ph1 ph2 ph3 p0 p1 p2 p3 clk_i clk_q din_i din_q sleep qi1 qq1 xs1.i xs1.ib xs1.q xs1.qb rfp1 rfn1 qi2 qq2 xs2.i xs2.ib xs2.q xs2.qb rfp2 rfn2 qi3 qq3 xs3.i xs3.ib xs3.q xs3.qb rfp3 rfn3 qi4 qq4 xs4.i xs4.ib xs4.q xs4.qb rfp4 rfn4 qi5 qq5 xs5.i xs5.ib xs5.q xs5.qb rfp5 rfn5 qi6 qq6 xs6.i xs6.ib xs6.q xs6.qb rfp6 rfn6 qi7 qq7 xs7.i xs7.ib xs7.q xs7.qb rfp7 rfn7 qi8 qq8 xs8.i xs8.ib xs8.q xs8.qb rfp8 rfn8 qi9 qq9 xs9.i xs9.ib xs9.q xs9.qb rfp9 rfn9 xs5.xmux.a0 xs5.xmux.a1 xs5.xmux.a2 xs5.xmux.a3 xs5.xmux.sp xs5.xmux.dp xs5.xmux.dp1 xs5.xmux.dp2 xs5.xmux.rfp_d xs5.xmux.e0 xs5.xmux.e1 xs5.xmux.e2 xs5.xmux.e3 xs5.xmux.sn xs5.xmux.dn xs5.xmux.dn1 xs5.xmux.dn2 xs5.xmux.rfn_d vvdd#branch
+wrdata chain.txt ph0 ph1 ph2 ph3 p0 p1 p2 p3 clk_i clk_q din_i din_q sleep qi1 qq1 xs1.i xs1.ib xs1.q xs1.qb rfp1 rfn1 qi2 qq2 xs2.i xs2.ib xs2.q xs2.qb rfp2 rfn2 qi3 qq3 xs3.i xs3.ib xs3.q xs3.qb rfp3 rfn3 qi4 qq4 xs4.i xs4.ib xs4.q xs4.qb rfp4 rfn4 qi5 qq5 xs5.i xs5.ib xs5.q xs5.qb rfp5 rfn5 qi6 qq6 xs6.i xs6.ib xs6.q xs6.qb rfp6 rfn6 qi7 qq7 xs7.i xs7.ib xs7.q xs7.qb rfp7 rfn7 qi8 qq8 xs8.i xs8.ib xs8.q xs8.qb rfp8 rfn8 qi9 qq9 xs9.i xs9.ib xs9.q xs9.qb rfp9 rfn9 xs5.xmux.a0 xs5.xmux.a1 xs5.xmux.a2 xs5.xmux.a3 xs5.xmux.sp xs5.xmux.dp xs5.xmux.dp1 xs5.xmux.dp2 xs5.xmux.e0 xs5.xmux.e1 xs5.xmux.e2 xs5.xmux.e3 xs5.xmux.sn xs5.xmux.dn xs5.xmux.dn1 xs5.xmux.dn2 vvdd#branch
 .endc
 
 .end

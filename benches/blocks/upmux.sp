@@ -67,10 +67,10 @@ xln9 rfn9 vdda vss tapload units=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save ph0 ph1 ph2 ph3 p0 p1 p2 p3 i ib q qb tap_en xclk.g0 xclk.b01 xclk.b02 xclk.b03 xclk.b04 xclk.p0_d xclk.g1 xclk.b11 xclk.b12 xclk.p1_d xm5.a0 xm5.a1 xm5.sp xm5.dp xm5.dp1 xm5.dp2 xm5.rfp_d xm5.e0 xm5.e1 xm5.sn xm5.dn xm5.rfn_d rfp5 rfn5 rfp4 rfn4 rfp1 rfn1 vvdd#branch
+save ph0 ph1 ph2 ph3 p0 p1 p2 p3 i ib q qb tap_en xclk.g0 xclk.b01 xclk.b02 xclk.b03 xclk.b04 xclk.g1 xclk.b11 xclk.b12 xm5.a0 xm5.a1 xm5.sp xm5.dp xm5.dp1 xm5.dp2 xm5.e0 xm5.e1 xm5.sn xm5.dn rfp5 rfn5 rfp4 rfn4 rfp1 rfn1 vvdd#branch
 tran 10p 12n
 linearize
-wrdata upmux.txt ph0 ph1 ph2 ph3 p0 p1 p2 p3 i ib q qb tap_en xclk.g0 xclk.b01 xclk.b02 xclk.b03 xclk.b04 xclk.p0_d xclk.g1 xclk.b11 xclk.b12 xclk.p1_d xm5.a0 xm5.a1 xm5.sp xm5.dp xm5.dp1 xm5.dp2 xm5.rfp_d xm5.e0 xm5.e1 xm5.sn xm5.dn xm5.rfn_d rfp5 rfn5 rfp4 rfn4 rfp1 rfn1 vvdd#branch
+wrdata upmux.txt ph0 ph1 ph2 ph3 p0 p1 p2 p3 i ib q qb tap_en xclk.g0 xclk.b01 xclk.b02 xclk.b03 xclk.b04 xclk.g1 xclk.b11 xclk.b12 xm5.a0 xm5.a1 xm5.sp xm5.dp xm5.dp1 xm5.dp2 xm5.e0 xm5.e1 xm5.sn xm5.dn rfp5 rfn5 rfp4 rfn4 rfp1 rfn1 vvdd#branch
 .endc
 
 .end

@@ -76,7 +76,7 @@ noise figure 1.9 dB at ss_cold.
 
 | Rule | Value |
 |---|---|
-| clk450 must run after en falls, before every clock stops | 5 rising edges |
+| clk450 must run after en falls, before every clock stops | 6 rising edges |
 | en is ignored after reset release while the precharge settles | 4096 clk450 cycles (9.1 us) |
 | Clocks must run before en rises | The benches start them 9 carrier periods (10 ns) ahead |
 | Longest burst for 100 mV of common-mode drift, ff_hot | about 6 ms |

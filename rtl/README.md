@@ -69,11 +69,13 @@ clk_en rises exactly 4096 cycles after div_en. Wake-up from an ordinary sleep do
 
 ### Stopping the clock
 
-If you stop clk450 after lowering en, keep it running until five rising edges have followed the
-fall of en. At the worst phase, with en falling just after an edge, that is 5 cycles (11.1 ns). An
-edge that comes within the first synchroniser flop's setup time of the fall may miss it, so do not
-count that edge. Five edges reach SLEEP from every state, including a burst cut short during the
-fill, and four edges leave clk_en high.
+If you stop the clocks after lowering en, keep clk450 running for six rising edges after the fall
+of en (13.3 ns at the worst phase). Five edges reach SLEEP from every state in simulation, including
+a burst cut short during the fill, and four edges leave clk_en high. The sixth covers an edge that
+comes within the first synchroniser flop's set-up time of the fall and misses it. After that you
+may stop every clock at any point of its cycle, because the clock buffer clears its enable latches
+as soon as clk_en falls. The sleep bench stops them 50 ps after the sixth edge, with ph0 and clk450
+held high.
 
 ## Co-simulation
 
@@ -86,7 +88,7 @@ port list to the most significant bit, so list the nodes in this order:
 | in_vec | rst_n, en, clk450 |
 | out_vec | div_en, clk_en, pre_en, tap_en |
 
-Build the library from the repository root:
+Build the library from the repository root (`make cosim` does this):
 
 ```sh
 mkdir -p build && rm -f build/seq_cosim.so

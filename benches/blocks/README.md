@@ -42,23 +42,36 @@ as the kit's parasitic elements. Do not add them again at the top level.
 
 ## Results
 
-All figures are schematic, from the chain deck with seed 1 unless the table says otherwise.
+All figures are schematic, from the chain deck with seed 1 (`run.sh chain CORNER --delay 211
+--enable 0.5`, then `slots.py`), run on the cells as they stand in this tree.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| d_s, ph1 to clk_i | 210.8 ps | 316.4 ps | 157.9 ps |
-| ph to p delay, rising | 255.9 ps | 396.6 ps | 188.2 ps |
-| Clock-to-q | 95 to 139 ps | 179 to 235 ps | 63 to 92 ps |
-| Set-up margin, I and Q | 146.3 and 147.9 ps | 64.5 and 67.1 ps | 188.9 and 189.5 ps |
-| Hold margin, I and Q | 64.1 and 59.6 ps | 133.3 and 128.4 ps | 42.8 and 39.3 ps |
-| Output edge at the load, 20 to 80 % | 35.2 ps | 46.6 ps | 29.2 ps |
-| Output edge at the load, 10 to 90 % | 54.0 ps | 70.5 ps | 45.1 ps |
+| d_s, ph1 to clk_i | 209.3 ps | 315.5 ps | 156.0 ps |
+| ph to p delay, rising | 254.5 ps | 395.5 ps | 186.4 ps |
+| Clock-to-q | 94 to 138 ps | 177 to 234 ps | 62 to 91 ps |
+| Set-up margin, I and Q | 147.5 and 148.8 ps | 65.5 and 68.0 ps | 190.0 and 190.2 ps |
+| Hold margin, I and Q | 63.1 and 58.8 ps | 132.0 and 127.4 ps | 42.0 and 38.7 ps |
+| Output edge at the load, 20 to 80 % | 34.7 ps | 46.4 ps | 28.8 ps |
+| Output edge at the load, 10 to 90 % | 52.8 ps | 69.9 ps | 43.9 ps |
 | rfp to rfn crossing | 3.9 ps | 4.5 ps | 4.7 ps |
-| Narrowest output pulse | 271.2 ps | 257.8 ps | 271.4 ps |
+| Narrowest output pulse | 271.2 ps | 257.9 ps | 271.5 ps |
 | Shift errors, up-conversion errors | 0, 0 | 0, 0 | 0, 0 |
-| Supply power, random data | 6.42 mW | 4.97 mW | 8.38 mW |
+| Supply power, random data | 6.43 mW | 4.97 mW | 8.37 mW |
 
-The sleep deck at ff_hot draws 2.31 uA from vddd with the data inputs held high and 2.31 uA
-with them held low, and every dynamic node ends at a rail. The wake deck gives whole first pulses
-on p0 to p3 at every corner. The idle check holds every tap at its idle level while the phases
-run with tap_en low.
+The output edges miss a 60 ps target at ss_cold when taken from 10 to 90 %, and meet it from
+20 to 80 %. The sleep deck at ff_hot (`--asleep --phase-stop 0 --hold-data 1`) draws 2.31 uA from
+vddd, and every dynamic node ends at a rail. The wake and idle results come from runs before the
+clock buffer's enable latches gained their clear on clk_en low, and have not been run again since.
+The wake deck gave whole first pulses on p0 to p3 at every corner, and the idle check held every tap
+at its idle level while the phases ran with tap_en low (tt only).
+
+## Precharge decks
+
+| Deck | What it holds | Figure, schematic |
+|---|---|---|
+| leak | pacore and precharge in a burst's static state (divider on, gates off), outputs started 100 mV above mid-rail | drift 15 mV/ms at ff_hot |
+| settle | pacore, precharge and the matching network asleep, outputs started at ground | within 10 mV of mid-rail after 4.53 us at ss_cold (100 mV after 1.90 us) |
+| settle_high | the same, outputs started at the supply | within 10 mV after 4.47 us at ss_cold |
+
+These decks take no stimulus, but the runner still needs `--delay 211`.
