@@ -42,8 +42,8 @@ resistors touch them inside the IP, and the pad ring's protection must tolerate 
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads, no layout extracted) in the run `signoff run signoff/jinfirpa.toml` of this commit's tree,
-unless its row names a block bench. The real-number model is not built yet, so no figure comes from
+loads, no layout extracted) in the CI run of this tree (`bash .ci/run` on a fresh clone, which runs
+`signoff run signoff/jinfirpa.toml`), unless its row names a block bench. The real-number model is not built yet, so no figure comes from
 it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot
 (1.32 V, 85 C), and the mismatch rows take 8 fixed-seed samples at tt.
 
@@ -54,10 +54,10 @@ it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 8
 | Supply power, 0.7 tone (mW) | at most 26 at tt | 12.2 | 9.6 | 9.5 | 15.3 | tone |
 | Supply power, full-scale carrier (mW) | | 12.7 | 9.7 | 9.7 | 16.1 | carrier |
 | Image rejection (dBc) | at least 30 | 37.6 | 32.5 | 32.1 | 41.6 | tone |
-| Image rejection, 8 mismatch samples (dBc) | at least 30 | 31.6 to 42.0 | | | | tone |
+| Image rejection, 8 mismatch samples (dBc) | at least 30 | 33.1 to 43.1 | | | | tone |
 | Noise 250 to 450 MHz from the carrier, below one tap (dB) | at least 20 | 22.8 | 21.9 | 22.0 | 23.2 | tone |
 | Tone power, A = 0.7 (dBm) | | -1.60 | -3.44 | -3.69 | -0.60 | tone |
-| Wake-up, en to within 1 dB (ns) | at most 30 | 18.5 | 18.8 | 18.7 | 18.3 | wake |
+| Wake-up, en to within 1 dB (ns) | at most 30 | 20.2 | 20.5 | 20.4 | 20.0 | wake |
 | Sleep current, clocks stopped (uA) | at most 20 at ff_hot | | | | 6.8 | sleep |
 | Set-up margin of the I and Q data to their phases (ps) | | 151 | 70 | 85 | 196 | tone |
 | Hold margin after the phases (ps) | | 58 | 131 | 104 | 40 | tone |
@@ -69,8 +69,9 @@ it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 8
 The tone sits 20 log10(A/sqrt 2) below the full-scale carrier, 6.1 dB at A = 0.7. The noise figure
 is referred back to the array through the bench's matching network, and it compares spectra of one
 tone period (71.1 ns), so it is not a power spectral density. The output swing must be tolerated by
-the pad ring. The image rejection leaves 1.6 dB of margin in the worst mismatch sample, and the
-noise figure 1.9 dB at ss_cold.
+the pad ring. The image rejection leaves 2.1 dB of margin at ss_hot, and the noise figure 1.9 dB at
+ss_cold. In sleep the clocks froze with ph0 high, and p0 to p3, clk_i and clk_q stayed below 6 uV.
+en changes 20 ps after a clk450 edge in the wake bench, the synchroniser's slowest case.
 
 ### Operating rules
 
@@ -84,12 +85,14 @@ noise figure 1.9 dB at ss_cold.
 
 ### CPU time
 
-Each run is one ngspice thread. In the sign-off run above, on 8 cores, a carrier run took 73 to 96 s,
-a tone run 212 to 275 s, a wake run 358 to 439 s and the sleep run 608 s, all wall time of a
-single-threaded run. The whole `signoff run` took 17.6 minutes and 108 CPU minutes, under the
-20-minute budget for CI on 8 cores. The wake and sleep runs exceed the 6-minute budget of one
-whole-circuit run, because each clk450 edge and each microsecond of sleep costs whole-circuit time
-steps.
+Each run is one ngspice thread. In the CI run above, on 8 cores, a carrier run took 111 to 142 s, a
+tone run 313 to 404 s, a wake run 633 to 772 s and the sleep run 743 s, each the wall time of a
+single-threaded run with up to eight running at once. The whole CI run took 26 minutes and 166 CPU
+minutes. That is inside the 30 minutes that the specification aims at, but over the 20-minute budget
+for CI on 8 cores, and the tone, wake and sleep runs exceed the 6-minute budget of one
+whole-circuit run. An earlier sign-off run of this design, before the clock buffer's latch clear and
+the last changes to the wake and sleep benches, took 17.6 minutes with tone runs of 212 to 275 s. The wake and sleep runs cost most, because every clk450
+edge and every microsecond of sleep takes whole-circuit time steps of about 20 ms each.
 
 ## Use
 
