@@ -71,7 +71,10 @@ is referred back to the array through the bench's matching network, and it compa
 tone period (71.1 ns), so it is not a power spectral density. The output swing must be tolerated by
 the pad ring. The image rejection leaves 2.1 dB of margin at ss_hot, and the noise figure 1.9 dB at
 ss_cold. In sleep the clocks froze with ph0 high, and p0 to p3, clk_i and clk_q stayed below 6 uV.
-en changes 20 ps after a clk450 edge in the wake bench, the synchroniser's slowest case.
+en changes 20 ps after a clk450 edge in the wake bench, the synchroniser's slowest case. The wake and
+sleep benches run the sequencer built with a 32-cycle reset hold, to save CPU time, and start the
+outputs at mid-rail, where the product's 4096-cycle hold leaves them. The full hold is checked by
+the sequencer's smoke deck (tb/seq_cosim.sp), which `make test` runs.
 
 ### Operating rules
 
