@@ -115,7 +115,7 @@ that everything that failed is on the list in signoff/pending, which CI prints. 
 
 | Folder | Contents |
 |---|---|
-| cells/ | One subcircuit a file: the leaves clkbuf, tspc_ff, upmux, pacore, precharge, and the levels tapslice and jinfirpa |
+| cells/ | One subcircuit a file: the leaves clkbuf, tspc_ff, upmux, pacore, precharge, and the levels tapslice and jinfirpa. clkbuf also buffers sleep, the inverse of clk_en, for the flip-flops' clamps |
 | benches/ | The carrier, tone, wake and sleep decks, their harness (package, matching network, load) and the sequencer's d_cosim lines; benches/blocks/ holds the blocks' own design benches |
 | rtl/, tb/ | The sequencer, its d_cosim wrapper and its smoke deck |
 | model/ | The modulator, the stimulus writer, the network model and the spectrum and timing measures |
