@@ -28,8 +28,8 @@ xntn gn pre_en mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 xptn gn preb mid vddd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * gate-side filters, about 0.1 pF
-* The 900 MHz swing of the output arrives attenuated about 180 times, so the gates see a
-* ripple of a few mV within the rails.
+* The outputs' 3 V swing reaches the gates as about 40 mV peak to peak at tt, well within the
+* rails.
 xcgp gp vss cap_cmim w=8u l=8u
 xcgn gn vss cap_cmim w=8u l=8u
 
