@@ -2,7 +2,7 @@ Wake and sleep benches too slow
 ===============================
 
 The first wake bench ran the sequencer as built, which then ignored en for 2048 clk450 cycles
-after reset. It had not finished after 15 minutes of CPU at tt. Every clk450 edge forces a few time steps
+after reset. It had not finished after 15 minutes of CPU at tt on the schematic. Every clk450 edge forces a few time steps
 of the whole circuit, and each step evaluates all of the circuit's PSP devices, about 20 ms.
 
 Cause: microseconds of clocked reset hold before the wake-up that the bench measures.
