@@ -4,16 +4,7 @@ jinfirpa single tone
 .include $ROOT/cells/tapslice.sp
 .include $ROOT/cells/jinfirpa.sp
 .include $ROOT/benches/harness.inc
-
-* sequencer outputs at their burst levels, through the standard cells' 1 kohm
-vdiv div_s 0 {vdd}
-vclk clk_s 0 {vdd}
-vpre pre_s 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
-vtap tap_s 0 pwl(0 0 {t_release+2.2n} 0 {t_release+2.25n} {vdd})
-rdiv div_s div_en 1k
-rclk clk_s clk_en 1k
-rpre pre_s pre_en 1k
-rtap tap_s tap_en 1k
+.include $ROOT/benches/burst.inc
 
 .save v(lp) v(ln) i(vsupa) i(vsupd) v(xdut.xs5.i) v(xdut.xs5.q) v(xdut.p0) v(xdut.p1)
 + v(xdut.p2) v(xdut.p3)

@@ -11,7 +11,6 @@ import numpy as np
 from . import network, spectrum, timing
 from .wave import MeasureError, read_wave
 
-BENCHES = ("carrier", "tone", "wake")
 GATE_MARGIN = 0.3
 TONE_COLUMNS = ("vload", "i_data", "q_data", "p0", "p1", "p2", "p3")
 
@@ -99,10 +98,13 @@ def wake(wave_dir, stim, args):
     return {"t_wake_ns": timing.t_wake(wave["time"], wave["vload"], wave["en"], t0, t1) * 1e9}
 
 
+MEASURES = {"carrier": carrier, "tone": tone, "wake": wake}
+
+
 def main(argv=None):
     default = network.matched()
     parser = argparse.ArgumentParser(prog="python3 -m model.measure")
-    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("bench", choices=MEASURES)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder holding BENCH.wave (default $SIGNOFF_DIR)")
     parser.add_argument("--stim", default="build/stim", help="stimulus folder")
@@ -117,9 +119,8 @@ def main(argv=None):
     if not args.dir:
         parser.error("no wave folder: give --dir or set SIGNOFF_DIR")
 
-    measures = {"carrier": carrier, "tone": tone, "wake": wake}
     try:
-        figures = measures[args.bench](args.dir, args.stim, args)
+        figures = MEASURES[args.bench](args.dir, args.stim, args)
     except (MeasureError, ValueError) as error:
         print(f"model.measure {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -52,9 +52,14 @@ def filtered(t, v, network):
     return np.fft.irfft(np.fft.rfft(v, size) * network.transfer(f), size)[:v.size]
 
 
-def load_waveform(streams, network, taps=(1,), per_slot=16):
-    """Load voltage of the streams through the given taps and network, one volt of differential swing per unit."""
+def source_waveform(streams, taps=(1,), per_slot=16):
+    """Bottom-plate source of the streams through the given taps, one volt of differential swing per unit."""
     values = slot_values(streams["i"], streams["q"], streams["t_i"], streams["t_q"], taps,
                          float(streams["t_start"]))
-    t, v = held_waveform(values, per_slot, float(streams["t_start"]))
+    return held_waveform(values, per_slot, float(streams["t_start"]))
+
+
+def load_waveform(streams, network, taps=(1,), per_slot=16):
+    """Load voltage of the streams through the given taps and network."""
+    t, v = source_waveform(streams, taps, per_slot)
     return t, filtered(t, v, network)

@@ -114,8 +114,6 @@ def nr_db(t, vload, t0, t1, streams, network, band=NOISE_BAND):
     power spectral densities.
     """
     measured = noise_to_tone(t, vload, t0, t1, band, network)
-    values = slots.slot_values(streams["i"], streams["q"], streams["t_i"], streams["t_q"], (1,),
-                               float(streams["t_start"]))
-    t_ref, v_ref = slots.held_waveform(values, t_start=float(streams["t_start"]))
+    t_ref, v_ref = slots.source_waveform(streams)
     reference = noise_to_tone(t_ref, v_ref, t0, t1, band)
     return 10 * np.log10(reference / measured)
