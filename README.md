@@ -42,8 +42,9 @@ resistors touch them inside the IP, and the pad ring's protection must tolerate 
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads, no layout extracted) in the CI run of this tree (`bash .ci/run` on a fresh clone, which runs
-`signoff run signoff/jinfirpa.toml`), unless its row names a block bench. The real-number model is not built yet, so no figure comes from
+loads, no layout extracted) in a CI run (`bash .ci/run` on a fresh clone, which runs
+`signoff run signoff/jinfirpa.toml`), unless its row names a block bench. A second CI run on the
+final tree, after the benches' shared includes were factored out, gave the same figures. The real-number model is not built yet, so no figure comes from
 it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot
 (1.32 V, 85 C), and the mismatch rows take 8 fixed-seed samples at tt.
 
@@ -91,7 +92,7 @@ the sequencer's smoke deck (tb/seq_cosim.sp), which `make test` runs.
 Each run is one ngspice thread. In the CI run above, on 8 cores, a carrier run took 111 to 142 s, a
 tone run 313 to 404 s, a wake run 633 to 772 s and the sleep run 743 s, each the wall time of a
 single-threaded run with up to eight running at once. The whole CI run took 26 minutes and 166 CPU
-minutes. That is inside the 30 minutes that the specification aims at, but over the 20-minute budget
+minutes, and the second one 24 minutes and 158 CPU minutes. That is inside the 30 minutes that the specification aims at, but over the 20-minute budget
 for CI on 8 cores, and the tone, wake and sleep runs exceed the 6-minute budget of one
 whole-circuit run. An earlier sign-off run of this design, before the clock buffer's latch clear and
 the last changes to the wake and sleep benches, took 17.6 minutes with tone runs of 212 to 275 s. The wake and sleep runs cost most, because every clk450
