@@ -46,10 +46,27 @@ smoke: cosim
 	$(NGSPICE) -b tb/seq_cosim.sp
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff: stim cosim
+signoff: stim cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest smoke signoff
+
+# pacore layout from the kit's device generators, and its picture
+.PHONY: layout layout-plot
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+
+layout: build/layout/pacore.gds
+
+build/layout/pacore.gds: layout/pacore.tcl
+	mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pacore.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-plot: doc/pacore_layout.png
+
+doc/pacore_layout.png: build/layout/pacore.gds layout/plot.py
+	$(PYTHON_KLAYOUT) layout/plot.py build/layout/pacore.gds $@
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@
 + rfn8 rfn9 vdda vss outp outn
 
 * unit driver: n 1.5 um, p 4 um, about 0.75 kohm at ss_hot so that 40 units a side cost under 2 dB
-* into the 100 ohm half of the optimum load; bottom-plate wire and plate estimate 2 fF a unit
+* into the 100 ohm half of the optimum load
 
 * tap 1, 1 unit, p side
 xn1p1 dp1 rfp1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -16,7 +16,6 @@ xp1p1 dp1 rfp1 vdda vdda sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xnp1_1 bp1_1 dp1 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp1_1 bp1_1 dp1 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp1_1 outp bp1_1 cap_cmim w=4u l=4u
-xwbp1_1 bp1_1 vss cparasitic c=2f
 
 * tap 2, 3 units, p side
 xn1p2 dp2 rfp2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -24,15 +23,12 @@ xp1p2 dp2 rfp2 vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6
 xnp2_1 bp2_1 dp2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp2_1 bp2_1 dp2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp2_1 outp bp2_1 cap_cmim w=4u l=4u
-xwbp2_1 bp2_1 vss cparasitic c=2f
 xnp2_2 bp2_2 dp2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp2_2 bp2_2 dp2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp2_2 outp bp2_2 cap_cmim w=4u l=4u
-xwbp2_2 bp2_2 vss cparasitic c=2f
 xnp2_3 bp2_3 dp2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp2_3 bp2_3 dp2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp2_3 outp bp2_3 cap_cmim w=4u l=4u
-xwbp2_3 bp2_3 vss cparasitic c=2f
 
 * tap 3, 5 units, p side
 xn1p3 dp3 rfp3 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -40,23 +36,18 @@ xp1p3 dp3 rfp3 vdda vdda sg13_lv_pmos w=5.0u l=0.13u ng=2 as=1.7p ad=0.95p ps=11
 xnp3_1 bp3_1 dp3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp3_1 bp3_1 dp3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp3_1 outp bp3_1 cap_cmim w=4u l=4u
-xwbp3_1 bp3_1 vss cparasitic c=2f
 xnp3_2 bp3_2 dp3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp3_2 bp3_2 dp3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp3_2 outp bp3_2 cap_cmim w=4u l=4u
-xwbp3_2 bp3_2 vss cparasitic c=2f
 xnp3_3 bp3_3 dp3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp3_3 bp3_3 dp3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp3_3 outp bp3_3 cap_cmim w=4u l=4u
-xwbp3_3 bp3_3 vss cparasitic c=2f
 xnp3_4 bp3_4 dp3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp3_4 bp3_4 dp3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp3_4 outp bp3_4 cap_cmim w=4u l=4u
-xwbp3_4 bp3_4 vss cparasitic c=2f
 xnp3_5 bp3_5 dp3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp3_5 bp3_5 dp3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp3_5 outp bp3_5 cap_cmim w=4u l=4u
-xwbp3_5 bp3_5 vss cparasitic c=2f
 
 * tap 4, 7 units, p side
 xn1p4 dp4 rfp4 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u
@@ -64,31 +55,24 @@ xp1p4 dp4 rfp4 vdda vdda sg13_lv_pmos w=7.0u l=0.13u ng=2 as=2.38p ad=1.33p ps=1
 xnp4_1 bp4_1 dp4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp4_1 bp4_1 dp4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp4_1 outp bp4_1 cap_cmim w=4u l=4u
-xwbp4_1 bp4_1 vss cparasitic c=2f
 xnp4_2 bp4_2 dp4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp4_2 bp4_2 dp4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp4_2 outp bp4_2 cap_cmim w=4u l=4u
-xwbp4_2 bp4_2 vss cparasitic c=2f
 xnp4_3 bp4_3 dp4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp4_3 bp4_3 dp4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp4_3 outp bp4_3 cap_cmim w=4u l=4u
-xwbp4_3 bp4_3 vss cparasitic c=2f
 xnp4_4 bp4_4 dp4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp4_4 bp4_4 dp4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp4_4 outp bp4_4 cap_cmim w=4u l=4u
-xwbp4_4 bp4_4 vss cparasitic c=2f
 xnp4_5 bp4_5 dp4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp4_5 bp4_5 dp4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp4_5 outp bp4_5 cap_cmim w=4u l=4u
-xwbp4_5 bp4_5 vss cparasitic c=2f
 xnp4_6 bp4_6 dp4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp4_6 bp4_6 dp4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp4_6 outp bp4_6 cap_cmim w=4u l=4u
-xwbp4_6 bp4_6 vss cparasitic c=2f
 xnp4_7 bp4_7 dp4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp4_7 bp4_7 dp4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp4_7 outp bp4_7 cap_cmim w=4u l=4u
-xwbp4_7 bp4_7 vss cparasitic c=2f
 
 * tap 5, 8 units, p side
 xn1p5 dp5 rfp5 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2 as=1.09p ad=0.608p ps=7.76u pd=3.96u
@@ -96,35 +80,27 @@ xp1p5 dp5 rfp5 vdda vdda sg13_lv_pmos w=8.0u l=0.13u ng=2 as=2.72p ad=1.52p ps=1
 xnp5_1 bp5_1 dp5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp5_1 bp5_1 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp5_1 outp bp5_1 cap_cmim w=4u l=4u
-xwbp5_1 bp5_1 vss cparasitic c=2f
 xnp5_2 bp5_2 dp5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp5_2 bp5_2 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp5_2 outp bp5_2 cap_cmim w=4u l=4u
-xwbp5_2 bp5_2 vss cparasitic c=2f
 xnp5_3 bp5_3 dp5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp5_3 bp5_3 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp5_3 outp bp5_3 cap_cmim w=4u l=4u
-xwbp5_3 bp5_3 vss cparasitic c=2f
 xnp5_4 bp5_4 dp5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp5_4 bp5_4 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp5_4 outp bp5_4 cap_cmim w=4u l=4u
-xwbp5_4 bp5_4 vss cparasitic c=2f
 xnp5_5 bp5_5 dp5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp5_5 bp5_5 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp5_5 outp bp5_5 cap_cmim w=4u l=4u
-xwbp5_5 bp5_5 vss cparasitic c=2f
 xnp5_6 bp5_6 dp5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp5_6 bp5_6 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp5_6 outp bp5_6 cap_cmim w=4u l=4u
-xwbp5_6 bp5_6 vss cparasitic c=2f
 xnp5_7 bp5_7 dp5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp5_7 bp5_7 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp5_7 outp bp5_7 cap_cmim w=4u l=4u
-xwbp5_7 bp5_7 vss cparasitic c=2f
 xnp5_8 bp5_8 dp5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp5_8 bp5_8 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp5_8 outp bp5_8 cap_cmim w=4u l=4u
-xwbp5_8 bp5_8 vss cparasitic c=2f
 
 * tap 6, 7 units, p side
 xn1p6 dp6 rfp6 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u
@@ -132,31 +108,24 @@ xp1p6 dp6 rfp6 vdda vdda sg13_lv_pmos w=7.0u l=0.13u ng=2 as=2.38p ad=1.33p ps=1
 xnp6_1 bp6_1 dp6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp6_1 bp6_1 dp6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp6_1 outp bp6_1 cap_cmim w=4u l=4u
-xwbp6_1 bp6_1 vss cparasitic c=2f
 xnp6_2 bp6_2 dp6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp6_2 bp6_2 dp6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp6_2 outp bp6_2 cap_cmim w=4u l=4u
-xwbp6_2 bp6_2 vss cparasitic c=2f
 xnp6_3 bp6_3 dp6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp6_3 bp6_3 dp6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp6_3 outp bp6_3 cap_cmim w=4u l=4u
-xwbp6_3 bp6_3 vss cparasitic c=2f
 xnp6_4 bp6_4 dp6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp6_4 bp6_4 dp6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp6_4 outp bp6_4 cap_cmim w=4u l=4u
-xwbp6_4 bp6_4 vss cparasitic c=2f
 xnp6_5 bp6_5 dp6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp6_5 bp6_5 dp6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp6_5 outp bp6_5 cap_cmim w=4u l=4u
-xwbp6_5 bp6_5 vss cparasitic c=2f
 xnp6_6 bp6_6 dp6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp6_6 bp6_6 dp6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp6_6 outp bp6_6 cap_cmim w=4u l=4u
-xwbp6_6 bp6_6 vss cparasitic c=2f
 xnp6_7 bp6_7 dp6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp6_7 bp6_7 dp6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp6_7 outp bp6_7 cap_cmim w=4u l=4u
-xwbp6_7 bp6_7 vss cparasitic c=2f
 
 * tap 7, 5 units, p side
 xn1p7 dp7 rfp7 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -164,23 +133,18 @@ xp1p7 dp7 rfp7 vdda vdda sg13_lv_pmos w=5.0u l=0.13u ng=2 as=1.7p ad=0.95p ps=11
 xnp7_1 bp7_1 dp7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp7_1 bp7_1 dp7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp7_1 outp bp7_1 cap_cmim w=4u l=4u
-xwbp7_1 bp7_1 vss cparasitic c=2f
 xnp7_2 bp7_2 dp7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp7_2 bp7_2 dp7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp7_2 outp bp7_2 cap_cmim w=4u l=4u
-xwbp7_2 bp7_2 vss cparasitic c=2f
 xnp7_3 bp7_3 dp7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp7_3 bp7_3 dp7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp7_3 outp bp7_3 cap_cmim w=4u l=4u
-xwbp7_3 bp7_3 vss cparasitic c=2f
 xnp7_4 bp7_4 dp7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp7_4 bp7_4 dp7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp7_4 outp bp7_4 cap_cmim w=4u l=4u
-xwbp7_4 bp7_4 vss cparasitic c=2f
 xnp7_5 bp7_5 dp7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp7_5 bp7_5 dp7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp7_5 outp bp7_5 cap_cmim w=4u l=4u
-xwbp7_5 bp7_5 vss cparasitic c=2f
 
 * tap 8, 3 units, p side
 xn1p8 dp8 rfp8 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -188,15 +152,12 @@ xp1p8 dp8 rfp8 vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6
 xnp8_1 bp8_1 dp8 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp8_1 bp8_1 dp8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp8_1 outp bp8_1 cap_cmim w=4u l=4u
-xwbp8_1 bp8_1 vss cparasitic c=2f
 xnp8_2 bp8_2 dp8 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp8_2 bp8_2 dp8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp8_2 outp bp8_2 cap_cmim w=4u l=4u
-xwbp8_2 bp8_2 vss cparasitic c=2f
 xnp8_3 bp8_3 dp8 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp8_3 bp8_3 dp8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp8_3 outp bp8_3 cap_cmim w=4u l=4u
-xwbp8_3 bp8_3 vss cparasitic c=2f
 
 * tap 9, 1 unit, p side
 xn1p9 dp9 rfp9 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -204,7 +165,6 @@ xp1p9 dp9 rfp9 vdda vdda sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xnp9_1 bp9_1 dp9 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp9_1 bp9_1 dp9 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp9_1 outp bp9_1 cap_cmim w=4u l=4u
-xwbp9_1 bp9_1 vss cparasitic c=2f
 
 * tap 1, 1 unit, n side
 xn1n1 dn1 rfn1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -212,7 +172,6 @@ xp1n1 dn1 rfn1 vdda vdda sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xnn1_1 bn1_1 dn1 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn1_1 bn1_1 dn1 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn1_1 outn bn1_1 cap_cmim w=4u l=4u
-xwbn1_1 bn1_1 vss cparasitic c=2f
 
 * tap 2, 3 units, n side
 xn1n2 dn2 rfn2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -220,15 +179,12 @@ xp1n2 dn2 rfn2 vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6
 xnn2_1 bn2_1 dn2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn2_1 bn2_1 dn2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn2_1 outn bn2_1 cap_cmim w=4u l=4u
-xwbn2_1 bn2_1 vss cparasitic c=2f
 xnn2_2 bn2_2 dn2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn2_2 bn2_2 dn2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn2_2 outn bn2_2 cap_cmim w=4u l=4u
-xwbn2_2 bn2_2 vss cparasitic c=2f
 xnn2_3 bn2_3 dn2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn2_3 bn2_3 dn2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn2_3 outn bn2_3 cap_cmim w=4u l=4u
-xwbn2_3 bn2_3 vss cparasitic c=2f
 
 * tap 3, 5 units, n side
 xn1n3 dn3 rfn3 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -236,23 +192,18 @@ xp1n3 dn3 rfn3 vdda vdda sg13_lv_pmos w=5.0u l=0.13u ng=2 as=1.7p ad=0.95p ps=11
 xnn3_1 bn3_1 dn3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn3_1 bn3_1 dn3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn3_1 outn bn3_1 cap_cmim w=4u l=4u
-xwbn3_1 bn3_1 vss cparasitic c=2f
 xnn3_2 bn3_2 dn3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn3_2 bn3_2 dn3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn3_2 outn bn3_2 cap_cmim w=4u l=4u
-xwbn3_2 bn3_2 vss cparasitic c=2f
 xnn3_3 bn3_3 dn3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn3_3 bn3_3 dn3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn3_3 outn bn3_3 cap_cmim w=4u l=4u
-xwbn3_3 bn3_3 vss cparasitic c=2f
 xnn3_4 bn3_4 dn3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn3_4 bn3_4 dn3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn3_4 outn bn3_4 cap_cmim w=4u l=4u
-xwbn3_4 bn3_4 vss cparasitic c=2f
 xnn3_5 bn3_5 dn3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn3_5 bn3_5 dn3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn3_5 outn bn3_5 cap_cmim w=4u l=4u
-xwbn3_5 bn3_5 vss cparasitic c=2f
 
 * tap 4, 7 units, n side
 xn1n4 dn4 rfn4 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u
@@ -260,31 +211,24 @@ xp1n4 dn4 rfn4 vdda vdda sg13_lv_pmos w=7.0u l=0.13u ng=2 as=2.38p ad=1.33p ps=1
 xnn4_1 bn4_1 dn4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn4_1 bn4_1 dn4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn4_1 outn bn4_1 cap_cmim w=4u l=4u
-xwbn4_1 bn4_1 vss cparasitic c=2f
 xnn4_2 bn4_2 dn4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn4_2 bn4_2 dn4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn4_2 outn bn4_2 cap_cmim w=4u l=4u
-xwbn4_2 bn4_2 vss cparasitic c=2f
 xnn4_3 bn4_3 dn4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn4_3 bn4_3 dn4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn4_3 outn bn4_3 cap_cmim w=4u l=4u
-xwbn4_3 bn4_3 vss cparasitic c=2f
 xnn4_4 bn4_4 dn4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn4_4 bn4_4 dn4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn4_4 outn bn4_4 cap_cmim w=4u l=4u
-xwbn4_4 bn4_4 vss cparasitic c=2f
 xnn4_5 bn4_5 dn4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn4_5 bn4_5 dn4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn4_5 outn bn4_5 cap_cmim w=4u l=4u
-xwbn4_5 bn4_5 vss cparasitic c=2f
 xnn4_6 bn4_6 dn4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn4_6 bn4_6 dn4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn4_6 outn bn4_6 cap_cmim w=4u l=4u
-xwbn4_6 bn4_6 vss cparasitic c=2f
 xnn4_7 bn4_7 dn4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn4_7 bn4_7 dn4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn4_7 outn bn4_7 cap_cmim w=4u l=4u
-xwbn4_7 bn4_7 vss cparasitic c=2f
 
 * tap 5, 8 units, n side
 xn1n5 dn5 rfn5 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2 as=1.09p ad=0.608p ps=7.76u pd=3.96u
@@ -292,35 +236,27 @@ xp1n5 dn5 rfn5 vdda vdda sg13_lv_pmos w=8.0u l=0.13u ng=2 as=2.72p ad=1.52p ps=1
 xnn5_1 bn5_1 dn5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn5_1 bn5_1 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn5_1 outn bn5_1 cap_cmim w=4u l=4u
-xwbn5_1 bn5_1 vss cparasitic c=2f
 xnn5_2 bn5_2 dn5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn5_2 bn5_2 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn5_2 outn bn5_2 cap_cmim w=4u l=4u
-xwbn5_2 bn5_2 vss cparasitic c=2f
 xnn5_3 bn5_3 dn5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn5_3 bn5_3 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn5_3 outn bn5_3 cap_cmim w=4u l=4u
-xwbn5_3 bn5_3 vss cparasitic c=2f
 xnn5_4 bn5_4 dn5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn5_4 bn5_4 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn5_4 outn bn5_4 cap_cmim w=4u l=4u
-xwbn5_4 bn5_4 vss cparasitic c=2f
 xnn5_5 bn5_5 dn5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn5_5 bn5_5 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn5_5 outn bn5_5 cap_cmim w=4u l=4u
-xwbn5_5 bn5_5 vss cparasitic c=2f
 xnn5_6 bn5_6 dn5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn5_6 bn5_6 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn5_6 outn bn5_6 cap_cmim w=4u l=4u
-xwbn5_6 bn5_6 vss cparasitic c=2f
 xnn5_7 bn5_7 dn5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn5_7 bn5_7 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn5_7 outn bn5_7 cap_cmim w=4u l=4u
-xwbn5_7 bn5_7 vss cparasitic c=2f
 xnn5_8 bn5_8 dn5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn5_8 bn5_8 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn5_8 outn bn5_8 cap_cmim w=4u l=4u
-xwbn5_8 bn5_8 vss cparasitic c=2f
 
 * tap 6, 7 units, n side
 xn1n6 dn6 rfn6 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u
@@ -328,31 +264,24 @@ xp1n6 dn6 rfn6 vdda vdda sg13_lv_pmos w=7.0u l=0.13u ng=2 as=2.38p ad=1.33p ps=1
 xnn6_1 bn6_1 dn6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn6_1 bn6_1 dn6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn6_1 outn bn6_1 cap_cmim w=4u l=4u
-xwbn6_1 bn6_1 vss cparasitic c=2f
 xnn6_2 bn6_2 dn6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn6_2 bn6_2 dn6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn6_2 outn bn6_2 cap_cmim w=4u l=4u
-xwbn6_2 bn6_2 vss cparasitic c=2f
 xnn6_3 bn6_3 dn6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn6_3 bn6_3 dn6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn6_3 outn bn6_3 cap_cmim w=4u l=4u
-xwbn6_3 bn6_3 vss cparasitic c=2f
 xnn6_4 bn6_4 dn6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn6_4 bn6_4 dn6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn6_4 outn bn6_4 cap_cmim w=4u l=4u
-xwbn6_4 bn6_4 vss cparasitic c=2f
 xnn6_5 bn6_5 dn6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn6_5 bn6_5 dn6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn6_5 outn bn6_5 cap_cmim w=4u l=4u
-xwbn6_5 bn6_5 vss cparasitic c=2f
 xnn6_6 bn6_6 dn6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn6_6 bn6_6 dn6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn6_6 outn bn6_6 cap_cmim w=4u l=4u
-xwbn6_6 bn6_6 vss cparasitic c=2f
 xnn6_7 bn6_7 dn6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn6_7 bn6_7 dn6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn6_7 outn bn6_7 cap_cmim w=4u l=4u
-xwbn6_7 bn6_7 vss cparasitic c=2f
 
 * tap 7, 5 units, n side
 xn1n7 dn7 rfn7 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -360,23 +289,18 @@ xp1n7 dn7 rfn7 vdda vdda sg13_lv_pmos w=5.0u l=0.13u ng=2 as=1.7p ad=0.95p ps=11
 xnn7_1 bn7_1 dn7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn7_1 bn7_1 dn7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn7_1 outn bn7_1 cap_cmim w=4u l=4u
-xwbn7_1 bn7_1 vss cparasitic c=2f
 xnn7_2 bn7_2 dn7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn7_2 bn7_2 dn7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn7_2 outn bn7_2 cap_cmim w=4u l=4u
-xwbn7_2 bn7_2 vss cparasitic c=2f
 xnn7_3 bn7_3 dn7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn7_3 bn7_3 dn7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn7_3 outn bn7_3 cap_cmim w=4u l=4u
-xwbn7_3 bn7_3 vss cparasitic c=2f
 xnn7_4 bn7_4 dn7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn7_4 bn7_4 dn7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn7_4 outn bn7_4 cap_cmim w=4u l=4u
-xwbn7_4 bn7_4 vss cparasitic c=2f
 xnn7_5 bn7_5 dn7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn7_5 bn7_5 dn7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn7_5 outn bn7_5 cap_cmim w=4u l=4u
-xwbn7_5 bn7_5 vss cparasitic c=2f
 
 * tap 8, 3 units, n side
 xn1n8 dn8 rfn8 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -384,15 +308,12 @@ xp1n8 dn8 rfn8 vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6
 xnn8_1 bn8_1 dn8 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn8_1 bn8_1 dn8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn8_1 outn bn8_1 cap_cmim w=4u l=4u
-xwbn8_1 bn8_1 vss cparasitic c=2f
 xnn8_2 bn8_2 dn8 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn8_2 bn8_2 dn8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn8_2 outn bn8_2 cap_cmim w=4u l=4u
-xwbn8_2 bn8_2 vss cparasitic c=2f
 xnn8_3 bn8_3 dn8 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn8_3 bn8_3 dn8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn8_3 outn bn8_3 cap_cmim w=4u l=4u
-xwbn8_3 bn8_3 vss cparasitic c=2f
 
 * tap 9, 1 unit, n side
 xn1n9 dn9 rfn9 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -400,11 +321,6 @@ xp1n9 dn9 rfn9 vdda vdda sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xnn9_1 bn9_1 dn9 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn9_1 bn9_1 dn9 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn9_1 outn bn9_1 cap_cmim w=4u l=4u
-xwbn9_1 bn9_1 vss cparasitic c=2f
-
-* top-plate routing, 40 units to the output pad, about 300 um of Metal5 a side
-xwtp outp vss cparasitic c=40f
-xwtn outn vss cparasitic c=40f
 
 * vdda decoupling, 60 pF against the 1 nH package
 * At full scale vdda stays within 1.190 and 1.211 V at tt. The 1 nH and 60 pF resonate near
