@@ -27,6 +27,14 @@ xptp gp preb mid vddd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 xntn gn pre_en mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xptn gn preb mid vddd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* burst keepers, 1 Mohm drawn, 0.5 um wide and 309 um long
+* Without them the off gates' leakage, about 20 pA at ff_hot, carries gp and gn 0.36 V above
+* mid-rail in any burst longer than about 30 ms. Each keeper holds its node within 0.1 mV of mid.
+* 1 Mohm drawn is 0.66 Mohm at bcs and 85 C and 1.46 Mohm at wcs and -40 C, far above the gates'
+* on-resistance, so the precharge still settles through the gates.
+xrkp gp mid vss rhigh w=0.5u l=309u
+xrkn gn mid vss rhigh w=0.5u l=309u
+
 * gate-side filters, about 0.1 pF
 * The outputs' 3 V swing reaches the gates as about 40 mV peak to peak at tt, well within the
 * rails.

@@ -20,6 +20,16 @@ case $corner in
     tt) mos=mos_tt; res=res_typ; cap=cap_typ; vdd=1.2; temp=27 ;;
     ss_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=-40 ;;
     ff_hot) mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=85 ;;
+    ss_hot) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=85 ;;
+    ss_cold_hv) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.32; temp=-40 ;;
+    ff_hot_lv) mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.08; temp=85 ;;
+    ss_cold_bcs) mos=mos_ss; res=res_bcs; cap=cap_bcs; vdd=1.08; temp=-40 ;;
+    ff_hot_wcs) mos=mos_ff; res=res_wcs; cap=cap_wcs; vdd=1.32; temp=85 ;;
+    sf_cold) mos=mos_sf; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=-40 ;;
+    sf_hot) mos=mos_sf; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=85 ;;
+    fs_cold) mos=mos_fs; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=-40 ;;
+    fs_hot) mos=mos_fs; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=85 ;;
+    ff_cold) mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=-40 ;;
     *) echo "run.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 cat > "$run/corner.inc" <<END
