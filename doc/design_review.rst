@@ -28,12 +28,11 @@ the fix is built into the first cut. The last column names the bench or test tha
      - With the precharge released nothing holds the outputs' common mode, which drifts with
        leakage.
      - serious
-     - The sequencer keeps the release. With the precharge released in a burst the outputs drift
-       15 mV/ms at ff_hot, so a burst may last about 6 ms for 100 mV. The precharge takes 2.6 us
-       to bring 100 mV back to 10 mV at ss_cold. The wake bench sleeps 1.3 us before en rises.
-     - benches/blocks leak (ff_hot) and settle (ss_cold), schematic, which run without the
-       sign-off's 100 Gohm node shunts because those alone would move the outputs about 6 mV/ms;
-       wake bench
+     - The sequencer keeps the release. A 1 Mohm rhigh keeper from each gate-side node to mid-rail
+       holds the common mode through a burst of any length (case C-7). The wake bench sleeps
+       1.3 us before en rises.
+     - benches/blocks burst (ff_hot and ss_cold, schematic), which runs without the sign-off's
+       100 Gohm node shunts because those alone would move the outputs; wake bench
    * - DR-3
      - With the clocks stopped low, the TSPC node after the precharged one floats to mid-rail at
        85 C and half-opens the next inverters. A 330 kohm divider drawn is only 216 kohm at bcs
@@ -126,8 +125,8 @@ the fix is built into the first cut. The last column names the bench or test tha
      - With a 1.1 us time constant at ss_cold, 100 mV of drift takes about 2.5 us to fall to 10 mV,
        not the 0.5 us that the plan states.
      - minor
-     - The shortest sleep is stated as 2.6 us at ss_cold.
-     - benches/blocks settle (ss_cold, schematic); README operating rules
+     - The keepers of case C-7 stop the drift in bursts, so no shortest sleep needs to be stated.
+     - benches/blocks settle and burst (ss_cold, schematic)
    * - C-5
      - ngspice takes the print step as the largest step, so a 20 us sleep would take hours.
      - minor

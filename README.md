@@ -36,8 +36,35 @@ Re{(I + jQ) exp(j wc t)}, and a baseband tone above DC appears above the carrier
 | vss | ground | Common ground |
 | outp, outn | output | Top plates of the array, to the matching network |
 
-The outputs swing beyond both rails (about -1.1 to +2.3 V at tt), so only capacitors and rhigh
-resistors touch them inside the IP, and the pad ring's protection must tolerate that swing.
+The outputs swing beyond both rails (about -1.1 to +2.3 V at tt and -1.2 to +2.5 V at ff_hot), so
+only capacitors and rhigh resistors touch them inside the IP.
+
+## Layout and integration
+
+pacore, the drivers and the capacitor array, is drawn by layout/pacore.tcl from the kit's device
+generators (`make layout` writes build/layout/pacore.gds, and `make layout-plot` redraws the
+picture below with layout/plot.py). The block is 327.75 um by 208.2 um (68,238 um2). The array with
+its ring of 40 dummy capacitors takes 76 um by 93.6 um, the 60 pF vdda decoupling a block of about
+207 um by 207 um on its right, and the 18 first stages stand at its left. Each tap's units are placed
+point-symmetric about the array's centre, the n unit of each pair in the column next to its p unit,
+and each unit's driver beside its own capacitor. The single units of taps 1 and 9 cannot be centred
+and sit 3.8 to 11.4 um off the centre. The rest of the IP (clock buffer, tap slices, precharge and
+sequencer) is not drawn yet.
+
+![pacore layout](doc/pacore_layout.png)
+
+| Pin of pacore | Layer | Place |
+|---|---|---|
+| rfp1 to rfp9, rfn1 to rfn9 | Metal3 | left edge |
+| vdda, vss | Metal2 trunks | left edge |
+| outp | TopMetal2, 5 um wide | top edge, 71.8 um from the left edge |
+| outn | TopMetal2, 5 um wide | bottom edge, 71.8 um from the left edge |
+
+The first element of the matching network, the series inductor L1 of each side in the benches, must
+connect straight to outp and outn. Only outp, outn, their pads and that inductor's near terminal
+carry the swing beyond the rails. Their pad protection must stay off from -1.3 to +2.6 V, because
+plain diodes to vdda and vss would conduct at every peak. The network must leave the outputs with no
+DC path, so that the precharge alone sets their common mode.
 
 ## Results
 
@@ -64,8 +91,8 @@ it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 8
 | Hold margin after the phases (ps) | | 58 | 131 | 104 | 40 | tone |
 | Output swing, outp and outn (V) | | -1.12 to 2.27 | -0.92 to 1.94 | -0.89 to 1.91 | -1.21 to 2.49 | carrier |
 | Precharge gate side, distance to the nearest rail (V) | at least 0.3 | 0.58 | 0.53 | 0.53 | 0.64 | carrier |
-| Output drift, precharge released in a burst (mV/ms) | | | | | 15 | benches/blocks leak |
-| Precharge settling, a rail to 10 mV from mid-rail (us) | | | 4.5 | | | benches/blocks settle |
+| Common-mode offset at the end of a 1 s burst (mV) | | | 0.0002 | | 0.013 | benches/blocks burst |
+| Precharge settling, a rail to 10 mV from mid-rail (us) | | | 4.39 | | | benches/blocks settle |
 
 The tone sits 20 log10(A/sqrt 2) below the full-scale carrier, 6.1 dB at A = 0.7. The noise figure
 is referred back to the array through the bench's matching network, and it compares spectra of one
@@ -84,8 +111,7 @@ the sequencer's smoke deck (tb/seq_cosim.sp), which `make test` runs.
 | clk450 must run after en falls, before every clock stops | 6 rising edges |
 | en is ignored after reset release while the precharge settles | 4096 clk450 cycles (9.1 us) |
 | Clocks must run before en rises | The benches start them 9 carrier periods (10 ns) ahead |
-| Longest burst for 100 mV of common-mode drift, ff_hot | about 6 ms |
-| Shortest sleep to bring 100 mV of drift back to 10 mV, ss_cold | 2.6 us |
+| Burst length | No limit. Keepers hold the outputs' common mode at mid-rail |
 
 ### CPU time
 
