@@ -70,3 +70,24 @@ doc/pacore_layout.png: build/layout/pacore.gds layout/plot.py
 
 clean:
 	rm -rf build
+
+# mismatch samples at typical, outside CI: fixed seeds of the carrier and the tone, then their table
+MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?=
+MISMATCH_OUT := build/mismatch
+MISMATCH_SIM = signoff sim $(CONFIG) $(1) --corner tt --samples $(MISMATCH_SAMPLES) $(if $(MISMATCH_JOBS),-j $(MISMATCH_JOBS) )--out $(MISMATCH_OUT)/$(1)
+MISMATCH_CARRIER = $(call MISMATCH_SIM,carrier)
+MISMATCH_TONE = $(call MISMATCH_SIM,tone)
+
+.PHONY: mismatch
+
+# The pipe into tee drops the exit status of signoff sim, so that a sample below a limit still gets
+# its row. The table's script fails when any sample left no figures. The logs stay beside the run
+# folders, which signoff sim empties first.
+mismatch: stim cosim layout
+	mkdir -p $(MISMATCH_OUT)
+	$(MISMATCH_CARRIER) 2>&1 | tee $(MISMATCH_OUT)/carrier.log
+	$(MISMATCH_TONE) 2>&1 | tee $(MISMATCH_OUT)/tone.log
+	$(PYTHON) benches/blocks/mismatch.py $(MISMATCH_OUT)/carrier $(MISMATCH_OUT)/tone --samples $(MISMATCH_SAMPLES) \
+		--logs $(MISMATCH_OUT)/carrier.log $(MISMATCH_OUT)/tone.log --out doc/mismatch.rst \
+		--command "make stim cosim" --command "$(MISMATCH_CARRIER)" --command "$(MISMATCH_TONE)"

@@ -2,6 +2,7 @@
 
 import importlib.util
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -29,6 +30,8 @@ slots = script("slots")
 sleepcheck = script("sleepcheck")
 idlecheck = script("idlecheck")
 blockstim = script("stimulus")
+iqcheck = script("iqcheck")
+mismatch = script("mismatch")
 
 
 def run(module, args, capsys):
@@ -664,3 +667,198 @@ def test_stimulus_fails_on_an_unwritable_path(tmp_path, capsys):
     print(error)
     assert code == 1
     assert "stimulus: FAIL, cannot write" in error
+
+
+# I/Q check: the chain bench with the edges that start Q slots, or those of the Q phases, moved
+def q_slot_start(time):
+    slot = int(round((time - T0 - DP - LATENCY) / SLOT))
+    return slot % 2 == 1
+
+
+def moved(edges, outputs=0.0, phases=0.0):
+    edges = copy(edges)
+    for k in range(1, 10):
+        for side in ("rfp", "rfn"):
+            edges[f"{side}{k}"] = [t + outputs if q_slot_start(t) else t for t in edges[f"{side}{k}"]]
+    for k in (1, 3):
+        edges[f"p{k}"] = [t + phases for t in edges[f"p{k}"]]
+    return edges
+
+
+def image_of_narrow_slots(shift):
+    """Image of Q slots that start late by shift and end on time, so they narrow and the I slots widen."""
+    half_turn = np.pi * 900e6 * shift
+    ratio = np.sin(np.pi / 4 - half_turn) / np.sin(np.pi / 4 + half_turn)
+    return ratio, 20 * np.log10(abs(1 + ratio) / abs(1 - ratio))
+
+
+def test_iqcheck_of_a_balanced_chain(tmp_path, capsys, chain):
+    code, out = run(iqcheck, [render_chain(tmp_path / "chain.txt", chain[1]), "--vdd", VDD], capsys)
+    assert code == 0
+    for k in range(4):
+        rise, width = figure(rf"p{k}: rise (\S+) ps after its grid point, width (\S+) ps", out)
+        assert (rise, width) == pytest.approx((DP / PS, SLOT / PS), abs=0.1)
+    assert figure(r"Q phases against I phases: (\S+) ps", out) == pytest.approx([0], abs=0.05)
+    assert figure(r"Q slot starts against I slot starts: (\S+) ps", out) == pytest.approx([0], abs=0.05)
+
+    # A 40 ps ramp puts a quarter of each change in the 20 ps at either end of the slot
+    for line in ("I", "Q"):
+        own, before, after, both = figure(rf"{line} slots: own (\S+), before (\S+), after (\S+), "
+                                          rf"both neighbours (\S+)", out)
+        assert (own, before, after, both) == pytest.approx((1 - 40 / 277.8 / 4, 0.018, 0.018, 0), abs=0.003)
+    ratio, angle = figure(r"Q over I at the carrier (\S+), (\S+) deg", out)
+    assert (ratio, angle) == pytest.approx((1, 0), abs=0.002)
+    assert figure(r"image of this I/Q error (\S+) dBc", out)[0] > 60
+    assert out.rstrip().endswith("iqcheck: pass")
+
+
+@pytest.mark.parametrize("shift", [5 * PS, -5 * PS, 10 * PS])
+def test_iqcheck_measures_a_known_skew_in_either_direction(tmp_path, capsys, chain, shift):
+    edges = moved(chain[1], outputs=shift, phases=shift / 2)
+    code, out = run(iqcheck, [render_chain(tmp_path / "chain.txt", edges), "--vdd", VDD], capsys)
+    assert code == 0
+    assert figure(r"Q phases against I phases: (\S+) ps", out) == pytest.approx([shift / 2 / PS], abs=0.05)
+    assert figure(r"Q slot starts against I slot starts: (\S+) ps", out) == pytest.approx([shift / PS], abs=0.1)
+    ratio, image = image_of_narrow_slots(shift)
+    measured, angle = figure(r"Q over I at the carrier (\S+), (\S+) deg", out)
+    assert measured == pytest.approx(ratio, abs=0.002)
+    assert angle == pytest.approx(0, abs=0.05)
+    assert figure(r"image of this I/Q error (\S+) dBc", out) == pytest.approx([image], abs=0.5)
+
+    # The late start moves a share of the slot before into each Q slot
+    _, i_before, _ = figure(r"I slots: own (\S+), before (\S+), after (\S+), both", out)
+    _, q_before, _ = figure(r"Q slots: own (\S+), before (\S+), after (\S+), both", out)
+    assert q_before - i_before == pytest.approx(shift / SLOT / 2, abs=0.002)
+
+
+def test_iqcheck_fails_on_swapped_outputs(tmp_path, capsys, chain):
+    path = render_chain(tmp_path / "chain.txt", chain[1])
+    write_swapped(path, "rfp4", "rfn4")
+    code, out = run(iqcheck, [path, "--vdd", VDD], capsys)
+    assert code == 1
+    assert re.search(r"latency \d+ ps, [1-9]\d* slots in error", out)
+    assert "iqcheck: FAIL, the outputs do not follow the up-conversion rule" in out
+
+
+def test_iqcheck_fails_on_bad_tables(tmp_path, capsys):
+    for name, (path, message) in bad_tables(tmp_path, list(iqcheck.COLUMNS)).items():
+        code, out = run(iqcheck, [path, "--vdd", VDD], capsys)
+        assert code == 1, name
+        assert re.search(rf"^iqcheck: FAIL, .*{message}", out, flags=re.M), name
+
+
+def test_iqcheck_fails_on_a_record_shorter_than_the_window(tmp_path, capsys, chain):
+    path = render_chain(tmp_path / "chain.txt", chain[1])
+    code, out = run(iqcheck, [path, "--vdd", VDD, "--window", 7, 18], capsys)
+    assert code == 1
+    assert "does not cover the window from 7.0 to 18.0 ns" in out
+
+
+# Mismatch table: sample folders as signoff sim leaves them, with the measures' post.log
+def sample_runs(tmp_path, carrier, tone, broken=None):
+    """Carrier and tone sim folders; carrier and tone map a sample to its figures, or to a post.log text."""
+    folders = {}
+    for bench, samples in (("carrier", carrier), ("tone", tone)):
+        out = tmp_path / bench
+        (out / "spec" / bench / "tt").mkdir(parents=True)
+        for sample, figures in samples.items():
+            folder = out / "spec" / bench / f"tt_sample_{sample}"
+            folder.mkdir()
+            if isinstance(figures, str):
+                (folder / "post.log").write_text(figures)
+            elif figures is not None:
+                (folder / "post.log").write_text("".join(f"{name} = {value:.4f}\n" for name, value in figures.items()))
+        folders[bench] = out
+        log = tmp_path / f"{bench}.log"
+        log.write_text(f"{bench} tt: pout_dbm=5.0\nNot a sign-off. Schematic of clkbuf, tspc_ff, upmux; runs in "
+                       f"{out}/spec\n")
+        folders[f"{bench}_log"] = log
+    return folders
+
+
+def table_args(runs, samples, document, *commands):
+    commands = commands or ("make mismatch",)
+    return [runs["carrier"], runs["tone"], "--samples", samples, "--logs", runs["carrier_log"], runs["tone_log"],
+            *(part for command in commands for part in ("--command", command)), "--out", document]
+
+
+def tone_figures(image, noise=22.5):
+    return {"pout_dbm": -1.6, "image_dbc": image, "nr_db": noise}
+
+
+def table_rows(text):
+    rows = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and (fields[0].isdigit() or fields[0] in ("Worst", "Median", "Best")):
+            rows[fields[0]] = fields[1:]
+    return rows
+
+
+@pytest.mark.parametrize("images", [(31.2, 38.4, 43.0), (43.0, 38.4, 31.2)])
+def test_mismatch_table_of_known_samples(tmp_path, capsys, images):
+    runs = sample_runs(tmp_path, {n: {"pout_dbm": 5.0 + n / 100} for n in (1, 2, 3)},
+                       {n: tone_figures(images[n - 1], 21.0 + n) for n in (1, 2, 3)})
+    document = tmp_path / "mismatch.rst"
+    document.write_text("Mismatch\n========\n\nDesign notes stay.\n\nWhole-circuit samples\n"
+                        "---------------------\n\nan old table\n")
+    code, out = run(mismatch, table_args(runs, 3, document, "make stim cosim", "signoff sim nokit.toml tone"), capsys)
+    assert code == 0
+    assert out.rstrip().endswith("mismatch: pass")
+    text = document.read_text()
+    assert text.startswith("Mismatch\n========\n\nDesign notes stay.\n\nWhole-circuit samples\n")
+    assert "an old table" not in text
+    assert "::\n\n    make stim cosim\n    signoff sim nokit.toml tone\n\n" in text
+    assert 'reported "Schematic of clkbuf, tspc_ff, upmux", and' in " ".join(text.split())
+
+    # Check each sample's row and the statistics, whichever sample is worst
+    rows = table_rows(text)
+    for n in (1, 2, 3):
+        assert rows[str(n)][:3] == [f"{5.0 + n / 100:.2f}", f"{images[n - 1]:.2f}", f"{21.0 + n:.2f}"]
+    assert all(rows[str(n)][3:] == ["complete"] for n in (1, 2, 3))
+    assert "  sample 1: complete" in out
+    assert rows["Worst"] == ["5.01", "31.20", "22.00"]
+    assert rows["Median"] == ["5.02", "38.40", "23.00"]
+    assert rows["Best"] == ["5.03", "43.00", "24.00"]
+
+
+@pytest.mark.parametrize("tone, noise, message", [
+    ({1: tone_figures(38.0)}, "none", "failed: tone did not run"),
+    ({1: tone_figures(38.0), 2: None}, "none", "failed: tone: no post.log"),
+    ({1: tone_figures(38.0), 2: "model.measure tone: record not covered\n"}, "none",
+     "failed: tone: post.log holds no figures"),
+    ({1: tone_figures(38.0), 2: "pout_dbm = -1.6\nnr_db = 22.0\n"}, "22.00", "failed: tone: no image_dbc"),
+])
+def test_mismatch_table_lists_a_failed_sample_and_fails(tmp_path, capsys, tone, noise, message):
+    runs = sample_runs(tmp_path, {1: {"pout_dbm": 5.0}, 2: {"pout_dbm": 5.1}}, tone)
+    document = tmp_path / "mismatch.rst"
+    code, out = run(mismatch, table_args(runs, 2, document), capsys)
+    assert code == 1
+    assert "mismatch: FAIL, figures missing from sample(s) 2" in out
+    rows = table_rows(document.read_text())
+    assert rows["1"][:3] == ["5.00", "38.00", "22.50"]
+    assert rows["2"][:3] == ["5.10", "none", noise]
+    assert " ".join(rows["2"][3:]) == message
+    assert rows["Worst"] == ["5.00", "38.00", "22.50" if noise == "none" else "22.00"]
+
+
+@pytest.mark.parametrize("tone, message", [
+    ({1: "pout_dbm = -1.6\nimage_dbc = 3x.5\nnr_db = 22.0\n"}, r"post.log:2: image_dbc is not a number: '3x.5'"),
+    ({1: "image_dbc = nan\n"}, r"post.log:1: image_dbc is not finite"),
+    (None, r"no runs of the tone bench"),
+    ("no log", r"tone.log: signoff sim log not found"),
+    ("garbled log", r"tone.log: no line says which netlists were simulated"),
+])
+def test_mismatch_table_fails_on_garbled_or_absent_runs(tmp_path, capsys, tone, message):
+    runs = sample_runs(tmp_path, {1: {"pout_dbm": 5.0}}, tone if isinstance(tone, dict) else {1: tone_figures(38)})
+    if tone is None:
+        shutil.rmtree(runs["tone"] / "spec")
+    elif tone == "no log":
+        runs["tone_log"].unlink()
+    elif tone == "garbled log":
+        runs["tone_log"].write_text("Not a sign-off, Schematic of clkbuf\n")
+    document = tmp_path / "mismatch.rst"
+    code, out = run(mismatch, table_args(runs, 1, document), capsys)
+    assert code == 1
+    assert re.search(rf"^mismatch: FAIL, .*{message}", out, flags=re.M)
+    assert not document.exists()
