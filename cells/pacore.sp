@@ -1,8 +1,10 @@
 * pacore
 * Weighted drivers and unit-capacitor array. Tap k has w(k) = 1 3 5 7 8 7 5 3 1 unit drivers on
 * each side, each unit inverter on its own 4 um x 4 um cap_cmim (about 25 fF), bottom plate to the
-* driver and top plate to the output. Every tap is a two-stage taper. The first stage is sized at
-* 0.27 of the w(k) units it drives, so its input stays under 20 fF for the centre tap.
+* driver and top plate to the output. Every tap is a two-stage taper. The first stage drives the
+* units' gates and 20 to 110 fF of drawn tap line, so it is 3.5 to 1.75 times the 0.27 of w(k)
+* that the gates alone need. Slower tap lines let the shaped noise fold into the band around the
+* carrier and cost 3 dB of image rejection at ss_hot.
 
 .subckt pacore rfp1 rfp2 rfp3 rfp4 rfp5 rfp6 rfp7 rfp8 rfp9 rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 rfn7
 + rfn8 rfn9 vdda vss outp outn
@@ -11,15 +13,15 @@
 * into the 100 ohm half of the optimum load
 
 * tap 1, 1 unit, p side
-xn1p1 dp1 rfp1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xp1p1 dp1 rfp1 vdda vdda sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1p1 dp1 rfp1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xp1p1 dp1 rfp1 vdda vdda sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xnp1_1 bp1_1 dp1 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp1_1 bp1_1 dp1 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp1_1 outp bp1_1 cap_cmim w=4u l=4u
 
 * tap 2, 3 units, p side
-xn1p2 dp2 rfp2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xp1p2 dp2 rfp2 vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xn1p2 dp2 rfp2 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=3 as=1.22p ad=1.22p ps=9.24u pd=9.24u
+xp1p2 dp2 rfp2 vdda vdda sg13_lv_pmos w=9u l=0.13u ng=3 as=3.06p ad=3.06p ps=20u pd=20u
 xnp2_1 bp2_1 dp2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp2_1 bp2_1 dp2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp2_1 outp bp2_1 cap_cmim w=4u l=4u
@@ -31,8 +33,8 @@ xpp2_3 bp2_3 dp2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcp2_3 outp bp2_3 cap_cmim w=4u l=4u
 
 * tap 3, 5 units, p side
-xn1p3 dp3 rfp3 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp1p3 dp3 rfp3 vdda vdda sg13_lv_pmos w=5.0u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
+xn1p3 dp3 rfp3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=4 as=1.63p ad=1.63p ps=12.3u pd=12.3u
+xp1p3 dp3 rfp3 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=26.7u pd=26.7u
 xnp3_1 bp3_1 dp3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp3_1 bp3_1 dp3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp3_1 outp bp3_1 cap_cmim w=4u l=4u
@@ -50,8 +52,8 @@ xpp3_5 bp3_5 dp3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcp3_5 outp bp3_5 cap_cmim w=4u l=4u
 
 * tap 4, 7 units, p side
-xn1p4 dp4 rfp4 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u
-xp1p4 dp4 rfp4 vdda vdda sg13_lv_pmos w=7.0u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.4u pd=7.76u
+xn1p4 dp4 rfp4 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=4 as=1.9p ad=1.9p ps=13.9u pd=13.9u
+xp1p4 dp4 rfp4 vdda vdda sg13_lv_pmos w=14u l=0.13u ng=4 as=4.76p ad=4.76p ps=30.7u pd=30.7u
 xnp4_1 bp4_1 dp4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp4_1 bp4_1 dp4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp4_1 outp bp4_1 cap_cmim w=4u l=4u
@@ -75,8 +77,8 @@ xpp4_7 bp4_7 dp4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcp4_7 outp bp4_7 cap_cmim w=4u l=4u
 
 * tap 5, 8 units, p side
-xn1p5 dp5 rfp5 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2 as=1.09p ad=0.608p ps=7.76u pd=3.96u
-xp1p5 dp5 rfp5 vdda vdda sg13_lv_pmos w=8.0u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xn1p5 dp5 rfp5 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=4 as=1.9p ad=1.9p ps=13.9u pd=13.9u
+xp1p5 dp5 rfp5 vdda vdda sg13_lv_pmos w=14u l=0.13u ng=4 as=4.76p ad=4.76p ps=30.7u pd=30.7u
 xnp5_1 bp5_1 dp5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp5_1 bp5_1 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp5_1 outp bp5_1 cap_cmim w=4u l=4u
@@ -103,8 +105,8 @@ xpp5_8 bp5_8 dp5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcp5_8 outp bp5_8 cap_cmim w=4u l=4u
 
 * tap 6, 7 units, p side
-xn1p6 dp6 rfp6 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u
-xp1p6 dp6 rfp6 vdda vdda sg13_lv_pmos w=7.0u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.4u pd=7.76u
+xn1p6 dp6 rfp6 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=4 as=1.9p ad=1.9p ps=13.9u pd=13.9u
+xp1p6 dp6 rfp6 vdda vdda sg13_lv_pmos w=14u l=0.13u ng=4 as=4.76p ad=4.76p ps=30.7u pd=30.7u
 xnp6_1 bp6_1 dp6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp6_1 bp6_1 dp6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp6_1 outp bp6_1 cap_cmim w=4u l=4u
@@ -128,8 +130,8 @@ xpp6_7 bp6_7 dp6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcp6_7 outp bp6_7 cap_cmim w=4u l=4u
 
 * tap 7, 5 units, p side
-xn1p7 dp7 rfp7 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp1p7 dp7 rfp7 vdda vdda sg13_lv_pmos w=5.0u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
+xn1p7 dp7 rfp7 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=4 as=1.63p ad=1.63p ps=12.3u pd=12.3u
+xp1p7 dp7 rfp7 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=26.7u pd=26.7u
 xnp7_1 bp7_1 dp7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp7_1 bp7_1 dp7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp7_1 outp bp7_1 cap_cmim w=4u l=4u
@@ -147,8 +149,8 @@ xpp7_5 bp7_5 dp7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcp7_5 outp bp7_5 cap_cmim w=4u l=4u
 
 * tap 8, 3 units, p side
-xn1p8 dp8 rfp8 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xp1p8 dp8 rfp8 vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xn1p8 dp8 rfp8 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=3 as=1.22p ad=1.22p ps=9.24u pd=9.24u
+xp1p8 dp8 rfp8 vdda vdda sg13_lv_pmos w=9u l=0.13u ng=3 as=3.06p ad=3.06p ps=20u pd=20u
 xnp8_1 bp8_1 dp8 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp8_1 bp8_1 dp8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp8_1 outp bp8_1 cap_cmim w=4u l=4u
@@ -160,22 +162,22 @@ xpp8_3 bp8_3 dp8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcp8_3 outp bp8_3 cap_cmim w=4u l=4u
 
 * tap 9, 1 unit, p side
-xn1p9 dp9 rfp9 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xp1p9 dp9 rfp9 vdda vdda sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1p9 dp9 rfp9 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xp1p9 dp9 rfp9 vdda vdda sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xnp9_1 bp9_1 dp9 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpp9_1 bp9_1 dp9 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp9_1 outp bp9_1 cap_cmim w=4u l=4u
 
 * tap 1, 1 unit, n side
-xn1n1 dn1 rfn1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xp1n1 dn1 rfn1 vdda vdda sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1n1 dn1 rfn1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xp1n1 dn1 rfn1 vdda vdda sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xnn1_1 bn1_1 dn1 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn1_1 bn1_1 dn1 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn1_1 outn bn1_1 cap_cmim w=4u l=4u
 
 * tap 2, 3 units, n side
-xn1n2 dn2 rfn2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xp1n2 dn2 rfn2 vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xn1n2 dn2 rfn2 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=3 as=1.22p ad=1.22p ps=9.24u pd=9.24u
+xp1n2 dn2 rfn2 vdda vdda sg13_lv_pmos w=9u l=0.13u ng=3 as=3.06p ad=3.06p ps=20u pd=20u
 xnn2_1 bn2_1 dn2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn2_1 bn2_1 dn2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn2_1 outn bn2_1 cap_cmim w=4u l=4u
@@ -187,8 +189,8 @@ xpn2_3 bn2_3 dn2 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcn2_3 outn bn2_3 cap_cmim w=4u l=4u
 
 * tap 3, 5 units, n side
-xn1n3 dn3 rfn3 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp1n3 dn3 rfn3 vdda vdda sg13_lv_pmos w=5.0u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
+xn1n3 dn3 rfn3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=4 as=1.63p ad=1.63p ps=12.3u pd=12.3u
+xp1n3 dn3 rfn3 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=26.7u pd=26.7u
 xnn3_1 bn3_1 dn3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn3_1 bn3_1 dn3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn3_1 outn bn3_1 cap_cmim w=4u l=4u
@@ -206,8 +208,8 @@ xpn3_5 bn3_5 dn3 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcn3_5 outn bn3_5 cap_cmim w=4u l=4u
 
 * tap 4, 7 units, n side
-xn1n4 dn4 rfn4 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u
-xp1n4 dn4 rfn4 vdda vdda sg13_lv_pmos w=7.0u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.4u pd=7.76u
+xn1n4 dn4 rfn4 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=4 as=1.9p ad=1.9p ps=13.9u pd=13.9u
+xp1n4 dn4 rfn4 vdda vdda sg13_lv_pmos w=14u l=0.13u ng=4 as=4.76p ad=4.76p ps=30.7u pd=30.7u
 xnn4_1 bn4_1 dn4 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn4_1 bn4_1 dn4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn4_1 outn bn4_1 cap_cmim w=4u l=4u
@@ -231,8 +233,8 @@ xpn4_7 bn4_7 dn4 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcn4_7 outn bn4_7 cap_cmim w=4u l=4u
 
 * tap 5, 8 units, n side
-xn1n5 dn5 rfn5 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2 as=1.09p ad=0.608p ps=7.76u pd=3.96u
-xp1n5 dn5 rfn5 vdda vdda sg13_lv_pmos w=8.0u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xn1n5 dn5 rfn5 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=4 as=1.9p ad=1.9p ps=13.9u pd=13.9u
+xp1n5 dn5 rfn5 vdda vdda sg13_lv_pmos w=14u l=0.13u ng=4 as=4.76p ad=4.76p ps=30.7u pd=30.7u
 xnn5_1 bn5_1 dn5 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn5_1 bn5_1 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn5_1 outn bn5_1 cap_cmim w=4u l=4u
@@ -259,8 +261,8 @@ xpn5_8 bn5_8 dn5 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcn5_8 outn bn5_8 cap_cmim w=4u l=4u
 
 * tap 6, 7 units, n side
-xn1n6 dn6 rfn6 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.532p ps=6.96u pd=3.56u
-xp1n6 dn6 rfn6 vdda vdda sg13_lv_pmos w=7.0u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.4u pd=7.76u
+xn1n6 dn6 rfn6 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=4 as=1.9p ad=1.9p ps=13.9u pd=13.9u
+xp1n6 dn6 rfn6 vdda vdda sg13_lv_pmos w=14u l=0.13u ng=4 as=4.76p ad=4.76p ps=30.7u pd=30.7u
 xnn6_1 bn6_1 dn6 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn6_1 bn6_1 dn6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn6_1 outn bn6_1 cap_cmim w=4u l=4u
@@ -284,8 +286,8 @@ xpn6_7 bn6_7 dn6 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcn6_7 outn bn6_7 cap_cmim w=4u l=4u
 
 * tap 7, 5 units, n side
-xn1n7 dn7 rfn7 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp1n7 dn7 rfn7 vdda vdda sg13_lv_pmos w=5.0u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.4u pd=5.76u
+xn1n7 dn7 rfn7 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=4 as=1.63p ad=1.63p ps=12.3u pd=12.3u
+xp1n7 dn7 rfn7 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=26.7u pd=26.7u
 xnn7_1 bn7_1 dn7 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn7_1 bn7_1 dn7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn7_1 outn bn7_1 cap_cmim w=4u l=4u
@@ -303,8 +305,8 @@ xpn7_5 bn7_5 dn7 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcn7_5 outn bn7_5 cap_cmim w=4u l=4u
 
 * tap 8, 3 units, n side
-xn1n8 dn8 rfn8 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xp1n8 dn8 rfn8 vdda vdda sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xn1n8 dn8 rfn8 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=3 as=1.22p ad=1.22p ps=9.24u pd=9.24u
+xp1n8 dn8 rfn8 vdda vdda sg13_lv_pmos w=9u l=0.13u ng=3 as=3.06p ad=3.06p ps=20u pd=20u
 xnn8_1 bn8_1 dn8 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn8_1 bn8_1 dn8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn8_1 outn bn8_1 cap_cmim w=4u l=4u
@@ -316,8 +318,8 @@ xpn8_3 bn8_3 dn8 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u 
 xcn8_3 outn bn8_3 cap_cmim w=4u l=4u
 
 * tap 9, 1 unit, n side
-xn1n9 dn9 rfn9 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xp1n9 dn9 rfn9 vdda vdda sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1n9 dn9 rfn9 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xp1n9 dn9 rfn9 vdda vdda sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xnn9_1 bn9_1 dn9 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpn9_1 bn9_1 dn9 vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcn9_1 outn bn9_1 cap_cmim w=4u l=4u

@@ -41,8 +41,8 @@ set decap_gap 10.0
 # tap weights and first-stage slices: n finger, p finger, slice count (sums as in pacore.sp)
 set weight {0 1 3 5 7 8 7 5 3 1}
 set stage_slices {
-    1 {0.4 1.0 1} 2 {1.2 3.0 1} 3 {1.0 2.5 2} 4 {1.4 3.5 2} 5 {0.8 2.0 4}
-    6 {1.4 3.5 2} 7 {1.0 2.5 2} 8 {1.2 3.0 1} 9 {0.4 1.0 1}
+    1 {1.4 3.5 1} 2 {1.2 3 3} 3 {1.2 3 4} 4 {1.4 3.5 4} 5 {1.4 3.5 4}
+    6 {1.4 3.5 4} 7 {1.2 3 4} 8 {1.2 3 3} 9 {1.4 3.5 1}
 }
 
 # p-side placement: column (0 3 4 7 of the active block), row, tap. Every tap is point
