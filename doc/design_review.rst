@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and worked from the
 requirements and the plan alone, by hand calculation and with the kit's model files. A second
-reading of the plan added cases R2-1 to R2-3. Each case below holds for the plan as it stood, and
-the fix is built into the first cut. The last column names the bench or test that covers it.
+reading of the plan added cases R2-1 to R2-3, and a fresh reading of the changed plan C-1 to C-6.
+Cases C-7 to C-13 come from the drawn core, a one-second burst and the block benches at crossed
+corners. The last column names the bench or test that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +139,53 @@ the fix is built into the first cut. The last column names the bench or test tha
      - minor
      - en changes 20 ps after a clk450 rising edge in the wake and sleep benches.
      - wake bench, row wake; test_wake_phases_start_before_en
+   * - C-7
+     - With the precharge released, the leakage of the off transmission gates carries the outputs
+       359 mV above mid-rail at ff_hot within a few 8 ms time constants, so a long packet ends
+       with the gate side 0.30 V from vddd and the swing off centre.
+     - serious
+     - A 1 Mohm rhigh keeper from each gate-side node to mid-rail. A 1 s burst ends 0.013 mV off
+       mid-rail at ff_hot and 0.0002 mV at ss_cold, and the precharge still settles in 4.39 us at
+       ss_cold.
+     - benches/blocks burst, settle and settle_high (schematic); carrier bench gate_margin_v
+   * - C-8
+     - The tone at the load carries an image 10 dB (tt) to 15 dB (ss_hot) above that of the tap
+       inputs, whose own I/Q error is 70 dBc down at tt. The error is in-band distortion after the
+       tap inputs, and it grows with weaker drivers.
+     - serious
+     - The first stages drive the drawn tap lines (case C-9). Doubling the unit drivers gains about
+       3.4 dB at ss_hot in a copy of the run; it needs a wider unit cell and is not built.
+     - tone bench, rows image and function; benches/blocks iqcheck.py on the chain deck
+   * - C-9
+     - The drawn tap lines carry 20 to 110 fF, 2.5 to 3.5 times the unit gates that the first
+       stages were sized for, and image rejection falls to 26.9 dBc at ss_hot.
+     - blocker
+     - Each first stage is 1.75 to 3.5 times wider, four slices at most (29.9 dBc at ss_hot).
+     - tone bench on the extracted pacore, row function at every corner
+   * - C-10
+     - In the first layout the p and n trunks of each tap ran side by side and switch in antiphase,
+       30 to 51 fF apart, which cost 2.2 dB of output power at ss_cold.
+     - serious
+     - The p trunks and the n trunks are grouped apart, and each row fills p tracks from below
+       and n tracks from above.
+     - pacore's own bench, row pout_core; carrier bench, row pout
+   * - C-11
+     - One column of top plates left off the output bus, as after a miscount of the columns,
+       removes ten units of one output and still passes DRC.
+     - blocker
+     - LVS of the drawn pacore against cells/pacore.sp finds the missing top plates.
+     - planted fault tests/faults/short_output_bus.patch in signoff/pacore.toml, caught by lvs
+   * - C-12
+     - At ss_cold and ss_cold_bcs the taps reach their idle level 570 ps after tap_en falls, one
+       slot later than the 500 ps that the block check allows, so two more slots of data go out at
+       the end of a burst.
+     - minor
+     - None yet. The sequencer drops tap_en two clk450 cycles before clk_en, so the late idle
+       ends long before the clocks stop.
+     - benches/blocks upmux with idlecheck.py at the crossed corners (doc/crossed_corners.rst)
+   * - C-13
+     - At ss_cold_hv the precharge settles from a rail in 4.68 us on the extracted pacore, so the
+       9.1 us reset hold is 1.94 times the settling time instead of twice.
+     - minor
+     - None. The first burst after reset still starts within a millivolt of mid-rail.
+     - benches/blocks settle and settle_high at the crossed corners
