@@ -126,13 +126,18 @@ edge and every microsecond of sleep takes whole-circuit time steps of about 20 m
 
 ## Use
 
-You need the tools of this machine's image: ngspice 45 with d_cosim, Verilator, Python 3 with numpy
-and pytest, and `signoff`, the project's sign-off command. Two commands do all the work:
+You need the tools of this machine's image: ngspice 45 with d_cosim, Verilator, Magic with the
+kit's technology files, Python 3 with numpy and pytest, and `signoff`, the project's sign-off
+command. Two commands do all the work:
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the stimuli and the sequencer library, runs the full-scale carrier at typical and prints its output power |
-| `make test` | Runs the unit tests and then `signoff run` on every configuration in signoff/ (what CI runs) |
+| `make test` | Runs the unit tests, draws pacore and then runs `signoff run` on every configuration in signoff/ (what CI runs) |
+
+`make mismatch` runs 30 fixed-seed samples of the tone and the carrier at tt outside CI and writes
+their table into doc/mismatch.rst. `benches/blocks/crossed.sh` runs the block benches at the nine
+crossed corners of doc/crossed_corners.rst.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list in signoff/pending, which CI prints. While you design,
@@ -146,6 +151,7 @@ that everything that failed is on the list in signoff/pending, which CI prints. 
 | benches/ | The carrier, tone, wake and sleep decks, their harness (package, matching network, load) and the sequencer's d_cosim lines; benches/blocks/ holds the blocks' own design benches |
 | rtl/, tb/ | The sequencer, its d_cosim wrapper and its smoke deck |
 | model/ | The modulator, the stimulus writer, the network model and the spectrum and timing measures |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| layout/ | The Magic Tcl script that draws pacore, and the script that draws its picture |
+| signoff/ | The sign-off configurations of the whole circuit (jinfirpa.toml) and of the drawn pacore (pacore.toml), the locked limits and the pending list |
 | tests/ | Unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | The design review and the notes on design failures |
+| doc/ | The design review, the mismatch and crossed-corner results, the layout picture and the notes on design failures |
