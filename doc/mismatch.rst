@@ -107,6 +107,16 @@ Seed Image of the tap inputs,  Image of the tap inputs,
 Whole-circuit samples
 ---------------------
 
+The table below comes from a 2-sample check of ``make mismatch`` before the first stages of pacore
+were widened, and is not the 30-sample table yet. A 30-sample run of the tone on the current design
+(``signoff sim signoff/jinfirpa.toml tone --corner tt --samples 30 -j 7 --out build/mismatch/tone``,
+extracted pacore, the rest schematic) completed 28 samples. Samples 29 and 30 and the nominal run
+ran out of the sign-off's 30 minutes on a loaded machine, and its carrier half was stopped after 13
+samples, so the table script could not write the section. Of the 28 samples, image rejection runs
+from 29.3 dBc (sample 22, below the 30 dBc limit) to 49.0 dBc (sample 26) with a median of 36.0 dBc,
+and the noise below one tap from 21.8 to 22.5 dB. Samples 1 to 8, the sign-off's, give 31.8 to
+41.9 dBc.
+
 The table holds 2 fixed-seed samples of the carrier and the tone at tt, whole circuit. Sample n runs
 with the kit's mismatch models and seed n. signoff sim reported "Schematic of clkbuf, precharge,
 tspc_ff, upmux", and a leaf cell that it did not name there was simulated from its extracted layout.
