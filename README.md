@@ -68,41 +68,43 @@ DC path, so that the precharge alone sets their common mode.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads, no layout extracted) in a CI run (`bash .ci/run` on a fresh clone, which runs
-`signoff run signoff/jinfirpa.toml`), unless its row names a block bench. A second CI run on the
-final tree, after the benches' shared includes were factored out, gave the same figures. The real-number model is not built yet, so no figure comes from
-it. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot
-(1.32 V, 85 C), and the mismatch rows take 8 fixed-seed samples at tt.
+Every figure below comes from a CI run (`bash .ci/run` on a fresh clone, which runs
+`signoff run` on signoff/jinfirpa.toml and signoff/pacore.toml), unless its row names a block
+bench. The whole-circuit benches simulate pacore extracted from its layout (capacitance only) and
+the other blocks as schematics with junction areas and estimated wire loads. The block benches are
+schematic. The real-number model is not built yet, so no figure comes from it. The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and the
+mismatch rows take 8 fixed-seed samples at tt. doc/mismatch.rst holds 30 samples at tt.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Output power, full-scale carrier (dBm) | at least -2, +2 at tt (stretch) | 5.06 | 3.88 | 3.71 | 5.80 | carrier |
-| Output power, 8 mismatch samples (dBm) | at least -2 | 5.06 to 5.07 | | | | carrier |
-| Supply power, 0.7 tone (mW) | at most 26 at tt | 12.2 | 9.6 | 9.5 | 15.3 | tone |
-| Supply power, full-scale carrier (mW) | | 12.7 | 9.7 | 9.7 | 16.1 | carrier |
-| Image rejection (dBc) | at least 30 | 37.6 | 32.5 | 32.1 | 41.6 | tone |
-| Image rejection, 8 mismatch samples (dBc) | at least 30 | 33.1 to 43.1 | | | | tone |
-| Noise 250 to 450 MHz from the carrier, below one tap (dB) | at least 20 | 22.8 | 21.9 | 22.0 | 23.2 | tone |
-| Tone power, A = 0.7 (dBm) | | -1.60 | -3.44 | -3.69 | -0.60 | tone |
-| Wake-up, en to within 1 dB (ns) | at most 30 | 20.2 | 20.5 | 20.4 | 20.0 | wake |
-| Sleep current, clocks stopped (uA) | at most 20 at ff_hot | | | | 6.8 | sleep |
-| Set-up margin of the I and Q data to their phases (ps) | | 151 | 70 | 85 | 196 | tone |
-| Hold margin after the phases (ps) | | 58 | 131 | 104 | 40 | tone |
-| Output swing, outp and outn (V) | | -1.12 to 2.27 | -0.92 to 1.94 | -0.89 to 1.91 | -1.21 to 2.49 | carrier |
-| Precharge gate side, distance to the nearest rail (V) | at least 0.3 | 0.58 | 0.53 | 0.53 | 0.64 | carrier |
+| Output power, full-scale carrier (dBm) | at least -2, +2 at tt (stretch) | 4.97 | 3.81 | 3.65 | 5.74 | carrier |
+| Output power, 8 mismatch samples (dBm) | at least -2 | 4.97 to 4.98 | | | | carrier |
+| Supply power, full-scale carrier (mW) | at most 26 at tt | 13.3 | 10.3 | 10.3 | 16.7 | carrier |
+| Image rejection (dBc) | at least 30 | 35.4 | 30.1 | 29.9 (open) | 39.1 | tone |
+| Image rejection, 8 mismatch samples (dBc) | at least 30 | 31.8 to 41.9 | | | | tone |
+| Noise 250 to 450 MHz from the carrier, below one tap (dB) | at least 20 | 22.1 | 20.4 | 20.7 | 23.0 | tone |
+| Wake-up, en to within 1 dB (ns) | at most 30 | 20.1 | 20.3 | 20.3 | 20.0 | wake |
+| Sleep current, clocks stopped (uA) | at most 20 at ff_hot | | | | 7.0 | sleep |
+| Set-up margin of the I and Q data to their phases (ps) | | 150 | 69 | 83 | 197 | tone |
+| Hold margin after the phases (ps) | | 56 | 129 | 103 | 40 | tone |
+| Output swing, outp and outn (V) | | -1.10 to 2.26 | -0.92 to 1.97 | -0.90 to 1.93 | -1.19 to 2.53 | carrier |
+| Precharge gate side, distance to the nearest rail (V) | at least 0.3 | 0.58 | 0.53 | 0.53 | 0.63 | carrier |
 | Common-mode offset at the end of a 1 s burst (mV) | | | 0.0002 | | 0.013 | benches/blocks burst |
 | Precharge settling, a rail to 10 mV from mid-rail (us) | | | 4.39 | | | benches/blocks settle |
 
-The tone sits 20 log10(A/sqrt 2) below the full-scale carrier, 6.1 dB at A = 0.7. The noise figure
-is referred back to the array through the bench's matching network, and it compares spectra of one
-tone period (71.1 ns), so it is not a power spectral density. The output swing must be tolerated by
-the pad ring. The image rejection leaves 2.1 dB of margin at ss_hot, and the noise figure 1.9 dB at
-ss_cold. In sleep the clocks froze with ph0 high, and p0 to p3, clk_i and clk_q stayed below 6 uV.
-en changes 20 ps after a clk450 edge in the wake bench, the synchroniser's slowest case. The wake and
-sleep benches run the sequencer built with a 32-cycle reset hold, to save CPU time, and start the
-outputs at mid-rail, where the product's 4096-cycle hold leaves them. The full hold is checked by
-the sequencer's smoke deck (tb/seq_cosim.sp), which `make test` runs.
+The noise figure is referred back to the array through the bench's matching network, and it
+compares spectra of one tone period (71.1 ns), so it is not a power spectral density. The image
+rejection misses its 30 dBc limit at ss_hot on the extracted pacore, and the row stands open in
+signoff/pending. The slices deliver the tone to the tap inputs with an image about 45 dBc down at
+every corner. Between the tap inputs and the outputs the drivers and the drawn tap lines fold the
+modulator's shaped noise into the band around the carrier (doc/failures/image-inband-noise.rst and
+tap-line-edges.rst), and doubling the unit drivers gained 3.4 dB at ss_hot in a copy of the run. In
+the 30 samples of doc/mismatch.rst, sample 22 gives 29.3 dBc. In sleep the clocks froze with ph0
+high. en changes 20 ps after a clk450 edge in the wake bench, the synchroniser's slowest case. The
+wake and sleep benches run the sequencer built with a 32-cycle reset hold, to save CPU time, and
+start the outputs at mid-rail, where the product's 4096-cycle hold leaves them. The full hold is
+checked by the sequencer's smoke deck (tb/seq_cosim.sp), which `make test` runs.
 
 ### Operating rules
 
@@ -115,14 +117,15 @@ the sequencer's smoke deck (tb/seq_cosim.sp), which `make test` runs.
 
 ### CPU time
 
-Each run is one ngspice thread. In the CI run above, on 8 cores, a carrier run took 111 to 142 s, a
-tone run 313 to 404 s, a wake run 633 to 772 s and the sleep run 743 s, each the wall time of a
-single-threaded run with up to eight running at once. The whole CI run took 26 minutes and 166 CPU
-minutes, and the second one 24 minutes and 158 CPU minutes. That is inside the 30 minutes that the specification aims at, but over the 20-minute budget
-for CI on 8 cores, and the tone, wake and sleep runs exceed the 6-minute budget of one
-whole-circuit run. An earlier sign-off run of this design, before the clock buffer's latch clear and
-the last changes to the wake and sleep benches, took 17.6 minutes with tone runs of 212 to 275 s. The wake and sleep runs cost most, because every clk450
-edge and every microsecond of sleep takes whole-circuit time steps of about 20 ms each.
+Each run is one ngspice thread. On the extracted pacore a carrier run takes about 3 CPU minutes, a
+tone run about 9 and a wake run about 20 (19 minutes at tt on the schematic core). A profile of the
+wake run at tt shows where its time goes: the first 450 ns (reset and the running clk450) took
+174 s, the 930 ns of sleep with every clock stopped 46 s, and the last 70 ns, in which the clocks
+restart and the burst begins, about 910 s. A smaller largest step (20, 50 or 100 ps in place of
+500 ps) made the sleep stretch cost more than it saved, so the deck keeps 500 ps. The four wake
+runs therefore set the wall time of CI, and the twelve tone runs its CPU time.
+The final CI run shared the machine with a 30-sample mismatch run, so its wall time is not a
+record of CI alone.
 
 ## Use
 
