@@ -124,8 +124,8 @@ wake run at tt shows where its time goes: the first 450 ns (reset and the runnin
 restart and the burst begins, about 910 s. A smaller largest step (20, 50 or 100 ps in place of
 500 ps) made the sleep stretch cost more than it saved, so the deck keeps 500 ps. The four wake
 runs therefore set the wall time of CI, and the twelve tone runs its CPU time.
-The final CI run shared the machine with a 30-sample mismatch run, so its wall time is not a
-record of CI alone.
+The final CI run took 45.8 minutes and 267 CPU minutes, but it shared the machine with a
+30-sample mismatch run, so its wall time is not a record of CI alone.
 
 ## Use
 
