@@ -32,18 +32,25 @@ set track_count 11
 # floorplan, um
 set supply_vss_x {1.0 3.0}
 set supply_vdda_x {3.6 5.6}
-set stage_x {7.4 15.4}
-set trunk_x0 22.4
 set trunk_pitch 0.6
-set array_x 35.0
 set decap_gap 10.0
 
 # tap weights and first-stage slices: n finger, p finger, slice count (sums as in pacore.sp)
 set weight {0 1 3 5 7 8 7 5 3 1}
 set stage_slices {
-    1 {1.4 3.5 1} 2 {1.2 3 3} 3 {1.2 3 4} 4 {1.4 3.5 4} 5 {1.4 3.5 4}
-    6 {1.4 3.5 4} 7 {1.2 3 4} 8 {1.2 3 3} 9 {1.4 3.5 1}
+    1 {1.4 3.5 1} 2 {1.2 3 3} 3 {1.2 3 5} 4 {1.4 3.5 6} 5 {1.4 3.5 6}
+    6 {1.4 3.5 6} 7 {1.2 3 5} 8 {1.2 3 3} 9 {1.4 3.5 1}
 }
+
+# The first stages stand left of the array, p side outer and n side inner, each as wide as the
+# most slices at the 1.6 um slice pitch; the 21 tap trunks follow, then the array.
+set slice_pitch 1.6
+set most_slices 0
+foreach {tap sizes} $stage_slices {set most_slices [expr {max($most_slices, [lindex $sizes 2])}]}
+set stage_span [expr {$slice_pitch * ($most_slices + 1)}]
+set stage_x [list 7.4 [expr {7.4 + $stage_span}]]
+set trunk_x0 [expr {7.4 + 2 * $stage_span - 1.0}]
+set array_x [expr {$trunk_x0 + 12.6}]
 
 # p-side placement: column (0 3 4 7 of the active block), row, tap. Every tap is point
 # symmetric about the centre except the single units of odd taps, which pair tap k with
@@ -146,8 +153,9 @@ set pmos_unit [make_device sg13_lv_pmos w 4 l 0.13 nf 1 topc 0 botc 0 viasrc 0 v
 # Draw an inverter on one poly line at gate_x: n below, p above, drains joined in Metal2.
 # The generator centres a device on its contacts, not on its diffusion, so each is placed by
 # its measured diffusion. Returns the height of the gate contact.
-proc draw_inverter {nmos pmos nwidth pwidth} {
-    global gate_x ndiff_bottom pdiff_bottom unit_height extent track_first track_pitch track_count
+proc draw_inverter {nmos pmos nwidth pwidth {gate_x ""}} {
+    if {$gate_x eq ""} {set gate_x $::gate_x}
+    global ndiff_bottom pdiff_bottom unit_height extent track_first track_pitch track_count
     set ndiff $extent($nmos,ndiff)
     set contact $extent($nmos,polycont)
     set pdiff $extent($pmos,pdiff)
@@ -177,9 +185,14 @@ proc draw_inverter {nmos pmos nwidth pwidth} {
 
 # unit cells
 
-# active unit: driver beside its capacitor, bottom plate reached through Metal2 to Metal5
+# active unit: driver beside its capacitor, bottom plate reached through Metal2 to Metal5. The
+# driver is three slices as in cells/pacore.sp, the second and third at the slice pitch to the
+# left, under the capacitor's Metal5 plate, so that the unit keeps its width.
+set unit_slices 3
 load pacore_unit
-set unit_gate_y [draw_inverter $nmos_unit $pmos_unit 1.5 4.0]
+for {set i 0} {$i < $unit_slices} {incr i} {
+    set unit_gate_y [draw_inverter $nmos_unit $pmos_unit 1.5 4.0 [expr {$gate_x - $slice_pitch * $i}]]
+}
 place_cell $cap_unit $cap_x $cap_y
 set stack_x [expr {$gate_x - 0.255}]
 set stack_y 6.3
@@ -187,9 +200,14 @@ draw_box m2 [expr {$stack_x - 0.1}] 5.0 [expr {$stack_x + 0.1}] [expr {$stack_y 
 draw_box m5 [expr {$cap_x + 2.6}] 5.9 [expr {$stack_x + 0.2}] [expr {$cap_y + 2.6}]
 draw_stack 2 5 $stack_x $stack_y
 
-# gate pad out to the jumper column
+# the slices' drains joined in Metal3 above the tap-line tracks
+set slice_left [expr {$stack_x - $slice_pitch * ($unit_slices - 1)}]
+for {set i 1} {$i < $unit_slices} {incr i} {draw_via 2 [expr {$stack_x - $slice_pitch * $i}] $stack_y 0.4}
+draw_box m3 [expr {$slice_left - 0.2}] [expr {$stack_y - 0.2}] [expr {$stack_x + 0.2}] [expr {$stack_y + 0.2}]
+
+# gate pad from the leftmost slice out to the jumper column
 set jumper_x 7.15
-draw_box m1 [expr {$gate_x - 0.13}] [expr {$unit_gate_y - 0.105}] [expr {$jumper_x + 0.15}] [expr {$unit_gate_y + 0.105}]
+draw_box m1 [expr {$gate_x - $slice_pitch * ($unit_slices - 1) - 0.13}] [expr {$unit_gate_y - 0.105}] [expr {$jumper_x + 0.15}] [expr {$unit_gate_y + 0.105}]
 draw_via 1 $jumper_x $unit_gate_y
 
 # top plate up to TopMetal2
@@ -216,10 +234,10 @@ foreach {tap sizes} $stage_slices {
     set stage_gate_y($tap) [draw_inverter $nmos $pmos $nwidth $pwidth]
     load $cell
     for {set i 0} {$i < $count} {incr i} {
-        place_cell pacore_slice$tap [expr {1.6 * $i}] 0
+        place_cell pacore_slice$tap [expr {$slice_pitch * $i}] 0
     }
     set first [expr {$gate_x - 0.8}]
-    set last [expr {$gate_x + 1.6 * ($count - 1)}]
+    set last [expr {$gate_x + $slice_pitch * ($count - 1)}]
     draw_box m1 $first [expr {$stage_gate_y($tap) - 0.105}] $last [expr {$stage_gate_y($tap) + 0.105}]
     draw_via 1 $first $stage_gate_y($tap)
 }
@@ -377,7 +395,7 @@ for {set tap 1} {$tap <= 9} {incr tap} {
         set net d$side$tap
         set drains {}
         for {set i 0} {$i < [lindex [dict get $stage_slices $tap] 2]} {incr i} {
-            lappend drains [expr {$x0 + $gate_x - 0.255 + 1.6 * $i}]
+            lappend drains [expr {$x0 + $gate_x - 0.255 + $slice_pitch * $i}]
         }
         set stage_drains($net) $drains
         set stage_row($net) $row

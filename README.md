@@ -43,11 +43,11 @@ only capacitors and rhigh resistors touch them inside the IP.
 
 pacore, the drivers and the capacitor array, is drawn by layout/pacore.tcl from the kit's device
 generators (`make layout` writes build/layout/pacore.gds, and `make layout-plot` redraws the
-picture below with layout/plot.py). The block is 327.75 um by 208.2 um (68,238 um2). The array with
+picture below with layout/plot.py). The block is 334.15 um by 208.2 um (69,570 um2). The array with
 its ring of 40 dummy capacitors takes 76 um by 93.6 um, the 60 pF vdda decoupling a block of about
 207 um by 207 um on its right, and the 18 first stages stand at its left. Each tap's units are placed
 point-symmetric about the array's centre, the n unit of each pair in the column next to its p unit,
-and each unit's driver beside its own capacitor. The single units of taps 1 and 9 cannot be centred
+and each unit's driver, three slices, beside its own capacitor and under its Metal5 plate. The single units of taps 1 and 9 cannot be centred
 and sit 3.8 to 11.4 um off the centre. The rest of the IP (clock buffer, tap slices, precharge and
 sequencer) is not drawn yet.
 
@@ -57,8 +57,8 @@ sequencer) is not drawn yet.
 |---|---|---|
 | rfp1 to rfp9, rfn1 to rfn9 | Metal3 | left edge |
 | vdda, vss | Metal2 trunks | left edge |
-| outp | TopMetal2, 5 um wide | top edge, 71.8 um from the left edge |
-| outn | TopMetal2, 5 um wide | bottom edge, 71.8 um from the left edge |
+| outp | TopMetal2, 5 um wide | top edge, 78.2 um from the left edge |
+| outn | TopMetal2, 5 um wide | bottom edge, 78.2 um from the left edge |
 
 The first element of the matching network, the series inductor L1 of each side in the benches, must
 connect straight to outp and outn. Only outp, outn, their pads and that inductor's near terminal
