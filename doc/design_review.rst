@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had no part in it and worked from the
 requirements and the plan alone, by hand calculation and with the kit's model files. A second
 reading of the plan added cases R2-1 to R2-3, and a fresh reading of the changed plan C-1 to C-6.
-Cases C-7 to C-13 come from the drawn core, a one-second burst and the block benches at crossed
+Cases C-7 to C-14 come from the drawn core, a one-second burst and the block benches at crossed
 corners. The last column names the bench or test that covers each case.
 
 .. list-table::
@@ -71,7 +71,8 @@ corners. The last column names the bench or test that covers each case.
      - Ron at ss_hot is 1.3 to 1.5 times its ss_cold value, which costs about 0.7 dB more than
        the plan's budget.
      - minor
-     - The unit drivers are sized at ss_hot (n 1.5 um, p 4 um, about 0.75 kohm each).
+     - The unit drivers were sized at ss_hot for output power (n 1.5 um, p 4 um, about
+       0.75 kohm each), and are now three such slices for image rejection (case C-8).
      - carrier bench, row pout at every corner
    * - R2-1
      - Sending I, Q, -I, -Q puts the output at I cos(wc t) + Q sin(wc t), so the plan's stimulus
@@ -153,14 +154,15 @@ corners. The last column names the bench or test that covers each case.
        inputs, whose own I/Q error is 70 dBc down at tt. The error is in-band distortion after the
        tap inputs, and it grows with weaker drivers.
      - serious
-     - The first stages drive the drawn tap lines (case C-9). Doubling the unit drivers gains about
-       3.4 dB at ss_hot in a copy of the run; it needs a wider unit cell and is not built.
+     - Every unit driver is three slices of n 1.5 um and p 4 um, the second and third under its
+       capacitor's Metal5 plate, so the unit keeps its width. Image rejection at ss_hot rose from
+       29.9 to 35.95 dBc (tone bench, extracted pacore, with case C-14's first stages).
      - tone bench, rows image and function; benches/blocks iqcheck.py on the chain deck
    * - C-9
      - The drawn tap lines carry 20 to 110 fF, 2.5 to 3.5 times the unit gates that the first
        stages were sized for, and image rejection falls to 26.9 dBc at ss_hot.
      - blocker
-     - Each first stage is 1.75 to 3.5 times wider, four slices at most (29.9 dBc at ss_hot).
+     - Each first stage has as many slices as its tap's load needs, one to six (case C-14).
      - tone bench on the extracted pacore, row function at every corner
    * - C-10
      - In the first layout the p and n trunks of each tap ran side by side and switch in antiphase,
@@ -189,3 +191,12 @@ corners. The last column names the bench or test that covers each case.
      - minor
      - None. The first burst after reset still starts within a millivolt of mid-rail.
      - benches/blocks settle and settle_high at the crossed corners
+   * - C-14
+     - With three-slice unit drivers, a micron of first-stage width sees 8.6 to 9.9 fF on taps 1,
+       2, 8 and 9 and 11.3 to 15.0 fF on taps 3 to 7, so the larger taps switch later, the Hann
+       weights cancel less of the noise band, and the noise below one tap falls from 22.1 to
+       21.2 dB at tt.
+     - serious
+     - Taps 3 and 7 have five first-stage slices and taps 4 to 6 six, about 9 to 10 fF a micron
+       on every tap line. The noise at ss_hot rose to 21.9 dB.
+     - tone bench on the extracted pacore, rows function_typ and function

@@ -1,5 +1,6 @@
 """ngspice wrdata reader"""
 
+import argparse
 from pathlib import Path
 
 import numpy as np
@@ -54,4 +55,34 @@ def read_wave(path, columns):
     wave = {"time": time[keep]}
     for name in columns:
         wave[name] = data[keep, names.index(name)]
+    return wave
+
+
+def table_parser(prog, window=False):
+    """Arguments of a block check: the bench's table and its supply, with the record's window in ns."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("table")
+    parser.add_argument("--vdd", type=float, required=True)
+    if window:
+        parser.add_argument("--window", type=float, nargs=2, default=(7.0, 16.5), help="ns")
+    return parser
+
+
+def read_table(parser, args, columns, label):
+    """The table's columns over the whole window, or None after printing why the check fails."""
+    if args.vdd <= 0:
+        parser.error("--vdd must be positive")
+    window = getattr(args, "window", None)
+    if window is not None and window[1] <= window[0]:
+        parser.error("--window must end after it starts")
+    try:
+        wave = read_wave(args.table, columns)
+    except MeasureError as error:
+        print(f"{label}: FAIL, {error}")
+        return None
+    time = wave["time"]
+    if window is not None and (time[0] > window[0] * 1e-9 or time[-1] < window[1] * 1e-9):
+        print(f"{label}: FAIL, the record from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns "
+              f"does not cover the window from {window[0]} to {window[1]} ns")
+        return None
     return wave

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Idle levels of the up-conversion multiplexers while tap_en is low"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -10,25 +9,18 @@ import numpy as np
 # Put the checkout first on the path, so that the model imports when the script runs from a run folder.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.wave import MeasureError, read_wave  # noqa: E402
+from model.wave import read_table, table_parser  # noqa: E402
 
 IDLE_HIGH = {1: False, 4: True, 5: True}
 COLUMNS = ("tap_en", "p0", "p1", "p2", "p3", *(f"{side}{k}" for k in IDLE_HIGH for side in ("rfp", "rfn")))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="idlecheck.py")
-    parser.add_argument("table")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser = table_parser("idlecheck.py")
     parser.add_argument("--settle", type=float, default=0.5, help="ns after tap_en falls")
     args = parser.parse_args(argv)
-    if args.vdd <= 0:
-        parser.error("--vdd must be positive")
-
-    try:
-        wave = read_wave(args.table, COLUMNS)
-    except MeasureError as error:
-        print(f"idle: FAIL, {error}")
+    wave = read_table(parser, args, COLUMNS, "idle")
+    if wave is None:
         return 1
     time = wave["time"]
     half = args.vdd / 2

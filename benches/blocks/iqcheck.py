@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """I/Q balance of the tap outputs"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model.slots import PHASE_SIGN  # noqa: E402
 from model.timebase import PERIOD, SLOT  # noqa: E402
 from model.timing import crossings  # noqa: E402
-from model.wave import MeasureError, read_wave  # noqa: E402
+from model.wave import MeasureError, read_table, table_parser  # noqa: E402
 
 SLICES = 9
 STEP = SLOT / 112
@@ -115,28 +114,14 @@ def image_dbc(gain_i, gain_q):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="iqcheck.py")
-    parser.add_argument("table")
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--window", type=float, nargs=2, default=(7.0, 16.5), help="ns")
+    parser = table_parser("iqcheck.py", window=True)
     args = parser.parse_args(argv)
-    if args.vdd <= 0:
-        parser.error("--vdd must be positive")
-    if args.window[1] <= args.window[0]:
-        parser.error("--window must end after it starts")
-
-    try:
-        wave = read_wave(args.table, COLUMNS)
-    except MeasureError as error:
-        print(f"iqcheck: FAIL, {error}")
+    wave = read_table(parser, args, COLUMNS, "iqcheck")
+    if wave is None:
         return 1
     time = wave["time"]
     half = args.vdd / 2
     window = tuple(t * 1e-9 for t in args.window)
-    if time[0] > window[0] or time[-1] < window[1]:
-        print(f"iqcheck: FAIL, the record from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns "
-              f"does not cover the window from {args.window[0]} to {args.window[1]} ns")
-        return 1
 
     # time the phases at the NAND inputs against the quadrature grid
     print("iqcheck: phases at the NAND inputs")

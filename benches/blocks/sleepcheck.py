@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Sleep current and dynamic node levels"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 # Put the checkout first on the path, so that the model imports when the script runs from a run folder.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.wave import MeasureError, read_wave  # noqa: E402
+from model.wave import read_table, table_parser  # noqa: E402
 
 IDLE_HIGH = (3, 4, 5)
 TAPS = 9
@@ -21,18 +20,11 @@ COLUMNS = (*DYNAMIC, *CLOCKS, "sleep", *(f"{side}{k}" for k in range(1, TAPS + 1
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sleepcheck.py")
-    parser.add_argument("table")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser = table_parser("sleepcheck.py")
     parser.add_argument("--settle", type=float, default=1.5, help="us, start of the average")
     args = parser.parse_args(argv)
-    if args.vdd <= 0:
-        parser.error("--vdd must be positive")
-
-    try:
-        wave = read_wave(args.table, COLUMNS)
-    except MeasureError as error:
-        print(f"sleep: FAIL, {error}")
+    wave = read_table(parser, args, COLUMNS, "sleep")
+    if wave is None:
         return 1
     time = wave["time"]
     failures = 0

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Slot timing of the clock buffer and tap slices"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from model.timebase import SLOT  # noqa: E402
 from model.timing import crossings, slot_margins  # noqa: E402
-from model.wave import MeasureError, read_wave  # noqa: E402
+from model.wave import MeasureError, read_table, table_parser  # noqa: E402
 
 SLICES = 9
 PHASES = ("ph0", "ph1", "ph2", "ph3", "p0", "p1", "p2", "p3", "clk_i", "clk_q")
@@ -37,29 +36,15 @@ def value_at(time, wave, t):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="slots.py")
-    parser.add_argument("table")
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--window", type=float, nargs=2, default=(7.0, 16.5), help="ns")
+    parser = table_parser("slots.py", window=True)
     args = parser.parse_args(argv)
-    if args.vdd <= 0:
-        parser.error("--vdd must be positive")
-    if args.window[1] <= args.window[0]:
-        parser.error("--window must end after it starts")
-
-    try:
-        wave = read_wave(args.table, COLUMNS)
-    except MeasureError as error:
-        print(f"slots: FAIL, {error}")
+    wave = read_table(parser, args, COLUMNS, "slots")
+    if wave is None:
         return 1
     time = wave["time"]
     half = args.vdd / 2
     start, stop = (t * 1e-9 for t in args.window)
     inside = lambda t: t[(t >= start) & (t <= stop)]
-    if time[0] > start or time[-1] < stop:
-        print(f"slots: FAIL, the record from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns "
-              f"does not cover the window from {args.window[0]} to {args.window[1]} ns")
-        return 1
     failures = 0
 
     # measure the phase and clock edges

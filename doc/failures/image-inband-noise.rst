@@ -32,5 +32,9 @@ strength and not on the supply. A code-dependent source resistance of the array,
 pull-up and pull-down resistance of the unit drivers, is the likely mechanism and has not been shown
 yet.
 
-Fix: none in the slices, whose timing already matches the slot model. The drivers and array are
-open.
+Fix: none in the slices, whose timing already matches the slot model. Every unit driver is now
+three slices of n 1.5 um and p 4 um, about 0.25 kohm at ss_hot in place of 0.75 kohm. On the
+extracted pacore the tone at ss_hot gave 33.3 dBc with two slices and 35.0 dBc with three, and
+35.95 dBc once the first stages of the larger taps had grown to match (design failure note "Unequal
+tap delays after the wider unit drivers"). The image still rises with weaker drivers, so the
+slow corners keep the least margin.

@@ -15,5 +15,7 @@ Fix: each first stage is 3.5 to 1.75 times wider, as many 1.2 to 1.4 um slices a
 layout holds (four at most). The tone then gave 29.9 dBc at ss_hot, and with the slices of taps 4 to
 6 at 1.6 um, which break the NWell spacing rule, 30.0 at ss_hot and 35.5 dBc at tt. Copies of the
 ss_hot run with every unit driver doubled gave 33.4 dBc and with the first stages doubled once more
-31.6 dBc, so the drive of the units is the larger lever. It needs a wider unit cell, which the
-layout does not have yet.
+31.6 dBc, so the drive of the units is the larger lever. The units now have three slices each, the
+extra two under the capacitor's Metal5 plate, and the first stages one to six slices (design failure
+notes "Image rejection held down by in-band distortion after the tap inputs" and "Unequal tap delays
+after the wider unit drivers").
