@@ -104,41 +104,72 @@ Seed Image of the tap inputs,  Image of the tap inputs,
 6    40.4                      not run
 ==== ========================= =========================
 
+Target
+------
+
+The project's target, not a limit of the specification, is at least 36 dBc of image rejection in
+every one of 30 samples at tt. It is not met. In the table below samples 22, 1 and 18 give 32.0,
+34.9 and 35.2 dBc, and the other 27 give 37.6 dBc or more, with a median of 41.7 dBc (extracted
+pacore, the rest schematic). The three sizings of the phase chains above are the recorded attempts
+on the random part, and none of them is built. The unit drivers of three slices and the matched
+first stages of pacore (design failure notes "Image rejection held down by in-band distortion after
+the tap inputs" and "Unequal tap delays after the wider unit drivers") raised the whole spread: a
+30-sample tone run before that change completed 28 samples, with sample 22 the worst at 29.3 dBc
+and a median of 36.0 dBc.
+
 Whole-circuit samples
 ---------------------
 
-The table below comes from a 2-sample check of ``make mismatch`` before the first stages of pacore
-were widened, and is not the 30-sample table yet. A 30-sample run of the tone on the current design
-(``signoff sim signoff/jinfirpa.toml tone --corner tt --samples 30 -j 7 --out build/mismatch/tone``,
-extracted pacore, the rest schematic) completed 28 samples. Samples 29 and 30 and the nominal run
-ran out of the sign-off's 30 minutes on a loaded machine, and its carrier half was stopped after 13
-samples, so the table script could not write the section. Of the 28 samples, image rejection runs
-from 29.3 dBc (sample 22, below the 30 dBc limit) to 49.0 dBc (sample 26) with a median of 36.0 dBc,
-and the noise below one tap from 21.8 to 22.5 dB. Samples 1 to 8, the sign-off's, give 31.8 to
-41.9 dBc.
-
-The table holds 2 fixed-seed samples of the carrier and the tone at tt, whole circuit. Sample n runs
-with the kit's mismatch models and seed n. signoff sim reported "Schematic of clkbuf, precharge,
-tspc_ff, upmux", and a leaf cell that it did not name there was simulated from its extracted layout.
-Output power is the full-scale carrier's, and the image and the noise come from the tone. A sample
-whose bench did not run, or printed no figure, is listed as failed and counts in no statistic. This
-section was written by ``make mismatch`` from the runs of::
+The table holds 30 fixed-seed samples of the carrier and the tone at tt, whole circuit. Sample n
+runs with the kit's mismatch models and seed n. signoff sim reported "Schematic of clkbuf,
+precharge, tspc_ff, upmux", and a leaf cell that it did not name there was simulated from its
+extracted layout. Output power is the full-scale carrier's, and the image and the noise come from
+the tone. A sample whose bench did not run, or printed no figure, is listed as failed and counts in
+no statistic. This section was written by ``make mismatch`` from the runs of::
 
     make stim cosim
-    signoff sim signoff/jinfirpa.toml carrier --corner tt --samples 2 -j 2 --out build/mismatch/carrier
-    signoff sim signoff/jinfirpa.toml tone --corner tt --samples 2 -j 2 --out build/mismatch/tone
+    signoff sim signoff/jinfirpa.toml carrier --corner tt --samples 30 -j 8 --out build/mismatch/carrier
+    signoff sim signoff/jinfirpa.toml tone --corner tt --samples 30 -j 8 --out build/mismatch/tone
 
 ====== ================== =========== ======================== ========
 Sample Output power (dBm) Image (dBc) Noise below one tap (dB) Run
 ====== ================== =========== ======================== ========
-1      4.95               29.13       22.59                    complete
-2      4.95               38.34       22.59                    complete
+1      5.53               34.94       22.44                    complete
+2      5.53               46.88       22.45                    complete
+3      5.53               44.66       22.38                    complete
+4      5.53               43.22       22.46                    complete
+5      5.53               41.77       22.41                    complete
+6      5.52               48.26       22.72                    complete
+7      5.53               42.62       22.54                    complete
+8      5.53               39.15       22.43                    complete
+9      5.53               37.60       22.55                    complete
+10     5.53               41.67       22.35                    complete
+11     5.53               42.59       22.55                    complete
+12     5.53               43.64       22.47                    complete
+13     5.53               40.91       22.47                    complete
+14     5.53               39.84       22.45                    complete
+15     5.53               46.98       22.48                    complete
+16     5.53               39.20       22.49                    complete
+17     5.53               41.70       22.72                    complete
+18     5.53               35.23       22.55                    complete
+19     5.53               41.35       22.38                    complete
+20     5.53               39.40       22.56                    complete
+21     5.53               37.72       22.59                    complete
+22     5.53               32.01       22.54                    complete
+23     5.53               40.71       22.54                    complete
+24     5.53               41.33       22.71                    complete
+25     5.52               38.88       22.52                    complete
+26     5.53               43.85       22.49                    complete
+27     5.53               41.82       22.68                    complete
+28     5.52               43.71       22.35                    complete
+29     5.53               43.01       22.44                    complete
+30     5.53               45.55       22.43                    complete
 ====== ================== =========== ======================== ========
 
 ========= ================== =========== ========================
 Statistic Output power (dBm) Image (dBc) Noise below one tap (dB)
 ========= ================== =========== ========================
-Worst     4.95               29.13       22.59
-Median    4.95               33.73       22.59
-Best      4.95               38.34       22.59
+Worst     5.52               32.01       22.35
+Median    5.53               41.69       22.48
+Best      5.53               48.26       22.72
 ========= ================== =========== ========================
