@@ -17,4 +17,5 @@ times the unit gate made the spread three times as wide as with one slice.
 Fix: taps 3 and 7 have five slices in their first stage and taps 4 to 6 six, so that every tap
 line sees about 9 to 10 fF a micron. The layout script places the first stages and the tap trunks
 from the largest slice count, which moved the array 6.4 um to the right. A copy of the tt run with
-the larger first stages scaled in the extracted netlist gave 22.7 dB and 40.4 dBc.
+the larger first stages scaled in the extracted netlist gave 22.7 dB and 40.4 dBc. Drawn, the
+CI run gave 22.5 dB at tt and 21.9 dB at ss_hot, with image rejection 40.4 and 36.0 dBc.

@@ -36,7 +36,7 @@ Re{(I + jQ) exp(j wc t)}, and a baseband tone above DC appears above the carrier
 | vss | ground | Common ground |
 | outp, outn | output | Top plates of the array, to the matching network |
 
-The outputs swing beyond both rails (about -1.1 to +2.3 V at tt and -1.2 to +2.5 V at ff_hot), so
+The outputs swing beyond both rails (about -1.2 to +2.3 V at tt and -1.3 to +2.6 V at ff_hot), so
 only capacitors and rhigh resistors touch them inside the IP.
 
 ## Layout and integration
@@ -62,7 +62,7 @@ sequencer) is not drawn yet.
 
 The first element of the matching network, the series inductor L1 of each side in the benches, must
 connect straight to outp and outn. Only outp, outn, their pads and that inductor's near terminal
-carry the swing beyond the rails. Their pad protection must stay off from -1.3 to +2.6 V, because
+carry the swing beyond the rails. Their pad protection must stay off from -1.4 to +2.7 V, because
 plain diodes to vdda and vss would conduct at every peak. The network must leave the outputs with no
 DC path, so that the precharge alone sets their common mode.
 
@@ -78,29 +78,33 @@ mismatch rows take 8 fixed-seed samples at tt. doc/mismatch.rst holds 30 samples
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Output power, full-scale carrier (dBm) | at least -2, +2 at tt (stretch) | 4.97 | 3.81 | 3.65 | 5.74 | carrier |
-| Output power, 8 mismatch samples (dBm) | at least -2 | 4.97 to 4.98 | | | | carrier |
-| Supply power, full-scale carrier (mW) | at most 26 at tt | 13.3 | 10.3 | 10.3 | 16.7 | carrier |
-| Image rejection (dBc) | at least 30 | 35.4 | 30.1 | 29.9 (open) | 39.1 | tone |
-| Image rejection, 8 mismatch samples (dBc) | at least 30 | 31.8 to 41.9 | | | | tone |
-| Noise 250 to 450 MHz from the carrier, below one tap (dB) | at least 20 | 22.1 | 20.4 | 20.7 | 23.0 | tone |
-| Wake-up, en to within 1 dB (ns) | at most 30 | 20.1 | 20.3 | 20.3 | 20.0 | wake |
-| Sleep current, clocks stopped (uA) | at most 20 at ff_hot | | | | 7.0 | sleep |
-| Set-up margin of the I and Q data to their phases (ps) | | 150 | 69 | 83 | 197 | tone |
-| Hold margin after the phases (ps) | | 56 | 129 | 103 | 40 | tone |
-| Output swing, outp and outn (V) | | -1.10 to 2.26 | -0.92 to 1.97 | -0.90 to 1.93 | -1.19 to 2.53 | carrier |
+| Output power, full-scale carrier (dBm) | at least -2, +2 at tt (stretch) | 5.53 | 4.52 | 4.46 | 6.21 | carrier |
+| Output power, 8 mismatch samples (dBm) | at least -2 | 5.52 to 5.53 | | | | carrier |
+| Supply power, full-scale carrier (mW) | at most 26 at tt | 17.0 | 13.2 | 13.2 | 21.8 | carrier |
+| Image rejection (dBc) | at least 30 | 40.4 | 36.4 | 36.0 | 43.2 | tone |
+| Image rejection, 8 mismatch samples (dBc) | at least 30 | 34.9 to 48.3 | | | | tone |
+| Noise 250 to 450 MHz from the carrier, below one tap (dB) | at least 20 at tt | 22.5 | 21.8 | 21.9 | 23.1 | tone |
+| Wake-up, en to within 1 dB (ns) | at most 30 | 20.2 | 20.6 | 20.6 | 20.1 | wake |
+| Sleep current, clocks stopped (uA) | at most 20 at ff_hot | | | | 8.6 | sleep |
+| Set-up margin of the I and Q data to their phases (ps) | | 149 | 68 | 83 | 196 | tone |
+| Hold margin after the phases (ps) | | 57 | 131 | 104 | 41 | tone |
+| Output swing, outp and outn (V) | | -1.17 to 2.34 | -1.01 to 2.05 | -1.00 to 2.03 | -1.29 to 2.57 | carrier |
 | Precharge gate side, distance to the nearest rail (V) | at least 0.3 | 0.58 | 0.53 | 0.53 | 0.63 | carrier |
 | Common-mode offset at the end of a 1 s burst (mV) | | | 0.0002 | | 0.013 | benches/blocks burst |
 | Precharge settling, a rail to 10 mV from mid-rail (us) | | | 4.39 | | | benches/blocks settle |
 
 The noise figure is referred back to the array through the bench's matching network, and it
-compares spectra of one tone period (71.1 ns), so it is not a power spectral density. The image
-rejection misses its 30 dBc limit at ss_hot on the extracted pacore, and the row stands open in
-signoff/pending. The slices deliver the tone to the tap inputs with an image about 45 dBc down at
-every corner. Between the tap inputs and the outputs the drivers and the drawn tap lines fold the
-modulator's shaped noise into the band around the carrier (doc/failures/image-inband-noise.rst and
-tap-line-edges.rst), and doubling the unit drivers gained 3.4 dB at ss_hot in a copy of the run. In
-the 30 samples of doc/mismatch.rst, sample 22 gives 29.3 dBc. In sleep the clocks froze with ph0
+compares spectra of one tone period (71.1 ns), so it is not a power spectral density. The slices
+deliver the tone to the tap inputs with an image about 45 dBc down at every corner. Between the tap
+inputs and the outputs the unit drivers and the drawn tap lines fold the modulator's shaped noise
+into the band around the carrier, less the stronger the drivers are. Each unit driver is therefore
+three slices, and the first stages are sized so that every tap line switches at the same time
+(design failure notes "Image rejection held down by in-band distortion after the tap inputs" and
+"Unequal tap delays after the wider unit drivers"): the image at ss_hot rose from 29.9 to 36.0 dBc
+and at tt from 35.4 to 40.4 dBc, for 3.7 mW more supply power at tt. The project's targets of
+40 dBc at every corner and 36 dBc in every one of 30 samples at tt are not met: the slow corners
+give 36.0 and 36.4 dBc, and of the 30 samples in doc/mismatch.rst, samples 22, 1 and 18 give 32.0,
+34.9 and 35.2 dBc (median 41.7 dBc). In sleep the clocks froze with ph0
 high. en changes 20 ps after a clk450 edge in the wake bench, the synchroniser's slowest case. The
 wake and sleep benches run the sequencer built with a 32-cycle reset hold, to save CPU time, and
 start the outputs at mid-rail, where the product's 4096-cycle hold leaves them. The full hold is
@@ -117,15 +121,21 @@ checked by the sequencer's smoke deck (tb/seq_cosim.sp), which `make test` runs.
 
 ### CPU time
 
-Each run is one ngspice thread. On the extracted pacore a carrier run takes about 3 CPU minutes, a
-tone run about 9 and a wake run about 20 (19 minutes at tt on the schematic core). A profile of the
-wake run at tt shows where its time goes: the first 450 ns (reset and the running clk450) took
+Each run is one ngspice thread. With the three-slice unit drivers, a run on the extracted pacore
+takes about 3.5 minutes for the carrier, 9 to 11 for the tone, 17 to 22 for wake-up and 20 for
+sleep (CI run on a fresh clone of the commit that wrote the 30-sample table, with the machine to
+itself; each run's time is its folder's first and last write). A profile of the wake run at tt on
+the schematic core shows where its time goes: the first 450 ns (reset and the running clk450) took
 174 s, the 930 ns of sleep with every clock stopped 46 s, and the last 70 ns, in which the clocks
 restart and the burst begins, about 910 s. A smaller largest step (20, 50 or 100 ps in place of
-500 ps) made the sleep stretch cost more than it saved, so the deck keeps 500 ps. The four wake
-runs therefore set the wall time of CI, and the twelve tone runs its CPU time.
-The final CI run took 45.8 minutes and 267 CPU minutes, but it shared the machine with a
-30-sample mismatch run, so its wall time is not a record of CI alone.
+500 ps) made the sleep stretch cost more than it saved, so the deck keeps 500 ps.
+
+That CI run took 45.8 minutes and 285 CPU minutes: 39 minutes of whole-circuit runs on eight cores,
+4 minutes for the planted circuit fault, and about 3 minutes for the tests, the layout and pacore's
+own sign-off. The 29 runs need 264 CPU minutes, 33 minutes on eight cores at best, but the sign-off
+starts them in the order of the locked rows, so the twelve carrier runs go first, the four wake
+runs and the sleep run start 4 to 7 minutes in, and the last tone runs start 28 minutes in. No
+record was shortened to save time.
 
 ## Use
 
