@@ -68,8 +68,8 @@ DC path, so that the precharge alone sets their common mode.
 
 ## Results
 
-Every figure below comes from a CI run (`bash .ci/run` on a fresh clone, which runs
-`signoff run` on signoff/jinfirpa.toml and signoff/pacore.toml), unless its row names a block
+Every figure below comes from the CI run on a fresh clone of commit 652a055 (`bash .ci/run`, which
+runs `signoff run` on signoff/jinfirpa.toml and signoff/pacore.toml), unless its row names a block
 bench. The whole-circuit benches simulate pacore extracted from its layout (capacitance only) and
 the other blocks as schematics with junction areas and estimated wire loads. The block benches are
 schematic. The real-number model is not built yet, so no figure comes from it. The corners are tt
