@@ -13,8 +13,8 @@ all: carrier
 # stimuli from the project's own DSM
 stim: build/stim/.done
 
-build/stim/.done: model/*.py
-	$(PYTHON) -m model.stimulus --out build/stim
+build/stim/.done: benchlib/*.py
+	$(PYTHON) -m benchlib.stimulus --out build/stim
 	touch $@
 
 # sequencer library for d_cosim
@@ -27,9 +27,9 @@ build/seq_cosim.so: rtl/seq_cosim.v rtl/seq.sv
 
 # Build the benches' copy with a short reset hold, because each clk450 edge costs a whole-circuit
 # time step. The library keeps its name, so it goes in a folder of its own.
-BENCH_HOLD = $(shell $(PYTHON) -c "from model import timebase; print(timebase.BENCH_RESET_HOLD_CYCLES)")
+BENCH_HOLD = $(shell $(PYTHON) -c "from benchlib import timebase; print(timebase.BENCH_RESET_HOLD_CYCLES)")
 
-build/bench/seq_cosim.so: rtl/seq_cosim.v rtl/seq.sv model/timebase.py
+build/bench/seq_cosim.so: rtl/seq_cosim.v rtl/seq.sv benchlib/timebase.py
 	mkdir -p build/bench && rm -f $@
 	cd build/bench && $(NGSPICE) -b -- $(VLNGGEN) -j 1 --top-module seq_cosim -GRESET_HOLD_CYCLES=$(BENCH_HOLD) ../../rtl/seq_cosim.v ../../rtl/seq.sv
 	test -f $@

@@ -242,7 +242,7 @@ every check but its hold margins fell to 39.0 and 36.9 ps, the sleep currents ro
      - ``run.sh burst C --delay 211``, then ``prechargecheck.py --settle settle_C/ngspice.log
        --settle-high settle_high_C/ngspice.log --burst burst_C/ngspice.log``
    * - chain
-     - ``run.sh chain C --delay 211 --enable 0.5``, then ``slots.py chain.txt --vdd V``
+     - ``run.sh chain C --delay 211 --enable 0.5``, then ``chaincheck.py chain.txt --vdd V``
    * - sleep
      - ``run.sh sleep C --delay 211 --asleep --phase-stop 0 --hold-data 1``, then
        ``sleepcheck.py sleep.txt --vdd V``

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import timebase
+from benchlib import timebase
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "benches" / "blocks"
@@ -26,10 +26,10 @@ def script(name):
     return module
 
 
-slots = script("slots")
+chaincheck = script("chaincheck")
 sleepcheck = script("sleepcheck")
 idlecheck = script("idlecheck")
-blockstim = script("stimulus")
+blockstim = script("blockstim")
 iqcheck = script("iqcheck")
 mismatch = script("mismatch")
 
@@ -228,15 +228,15 @@ def long_high(edges, k):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_slots_of_a_known_chain(tmp_path, capsys, chain, order):
+def test_chain_check_of_a_known_chain(tmp_path, capsys, chain, order):
     edges = copy(chain[order])
     first, last = (1, 9) if order > 0 else (9, 1)
     shorten(edges, first, 40 * PS)
     shorten(edges, last, 20 * PS)
     dips = [(f"rfp{first}", long_high(edges, first), 0.1), (f"rfp{last}", long_high(edges, last), 0.05)]
-    code, out = run(slots, [render_chain(tmp_path / "chain.txt", edges, dips), "--vdd", VDD], capsys)
+    code, out = run(chaincheck, [render_chain(tmp_path / "chain.txt", edges, dips), "--vdd", VDD], capsys)
     assert code == 0
-    assert out.rstrip().endswith("slots: pass (0 failed checks)")
+    assert out.rstrip().endswith("chain: pass (0 failed checks)")
 
     # Check the clock buffer figures
     for clock in ("clk_i", "clk_q"):
@@ -271,25 +271,25 @@ def test_slots_of_a_known_chain(tmp_path, capsys, chain, order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_slots_takes_the_widest_skew_in_either_order(tmp_path, capsys, chain, order):
-    code, out = run(slots, [render_chain(tmp_path / "chain.txt", chain[order]), "--vdd", VDD], capsys)
+def test_chain_check_takes_the_widest_skew_in_either_order(tmp_path, capsys, chain, order):
+    code, out = run(chaincheck, [render_chain(tmp_path / "chain.txt", chain[order]), "--vdd", VDD], capsys)
     assert code == 0
     assert figure(r"worst rfp to rfn crossing (\S+) ps", out) == pytest.approx([0.3 * 9], abs=0.05)
     assert figure(r"deepest dip while high (\S+) mV, shortest pulse (\S+) ps", out) == \
         pytest.approx([0, SLOT / PS], abs=0.1)
 
 
-def test_slots_fails_on_data_inside_a_phase_pulse(tmp_path, capsys):
+def test_chain_check_fails_on_data_inside_a_phase_pulse(tmp_path, capsys):
     # Slice 5 moves its I data 250 ps later, 68.2 ps into a p2 pulse and 209.6 ps before it ends
     edges = chain_edges(late_slice=5)
-    code, out = run(slots, [render_chain(tmp_path / "chain.txt", edges), "--vdd", VDD], capsys)
+    code, out = run(chaincheck, [render_chain(tmp_path / "chain.txt", edges), "--vdd", VDD], capsys)
     assert code == 1
     change = DS + clock_to_q(5, 1) + BUFFER["i"] + 250 * PS
     _, _, setup, hold = figure(r"i line: clock to q (\S+) to (\S+) ps, set-up margin (\S+) ps, hold margin (\S+) ps", out)
     assert setup == pytest.approx((SLOT + DP - change) / PS, abs=0.1)
     assert hold == pytest.approx((change - 2 * SLOT - DP) / PS, abs=0.1)
     assert setup < 0 and hold < 0
-    assert "slots: FAIL (1 failed checks)" in out
+    assert "chain: FAIL (1 failed checks)" in out
 
 
 # A phase without pulses leaves its mean delays empty, which numpy warns about.
@@ -303,7 +303,7 @@ def test_slots_fails_on_data_inside_a_phase_pulse(tmp_path, capsys):
     ("short pulse", r"shortest pulse 197.8 ps"),
     ("stuck rfn6", r"rfn6 never crosses 0.60 V"),
 ])
-def test_slots_fails_on_a_faulty_chain(tmp_path, capsys, chain, fault, message):
+def test_chain_check_fails_on_a_faulty_chain(tmp_path, capsys, chain, fault, message):
     edges = copy(chain[1])
     bumps = []
     if fault == "narrow p2":
@@ -322,10 +322,10 @@ def test_slots_fails_on_a_faulty_chain(tmp_path, capsys, chain, fault, message):
     path = render_chain(tmp_path / "chain.txt", edges, bumps=bumps)
     if fault == "swapped rfp3":
         write_swapped(path, "rfp3", "rfn3")
-    code, out = run(slots, [path, "--vdd", VDD], capsys)
+    code, out = run(chaincheck, [path, "--vdd", VDD], capsys)
     assert re.search(message, out)
     assert code == 1
-    assert re.search(r"^slots: FAIL \([1-9]\d* failed checks\)$", out, flags=re.M)
+    assert re.search(r"^chain: FAIL \([1-9]\d* failed checks\)$", out, flags=re.M)
 
 
 def write_swapped(path, a, b):
@@ -337,34 +337,34 @@ def write_swapped(path, a, b):
     path.write_text(" " + " ".join(names) + "\n" + rest)
 
 
-def test_slots_fails_on_bad_tables(tmp_path, capsys):
-    for name, (path, message) in bad_tables(tmp_path, list(slots.COLUMNS)).items():
-        code, out = run(slots, [path, "--vdd", VDD], capsys)
+def test_chain_check_fails_on_bad_tables(tmp_path, capsys):
+    for name, (path, message) in bad_tables(tmp_path, list(chaincheck.COLUMNS)).items():
+        code, out = run(chaincheck, [path, "--vdd", VDD], capsys)
         assert code == 1, name
-        assert re.search(rf"^slots: FAIL, .*{message}", out, flags=re.M), name
+        assert re.search(rf"^chain: FAIL, .*{message}", out, flags=re.M), name
 
 
-def test_slots_fails_on_a_record_shorter_than_the_window(tmp_path, capsys, chain):
+def test_chain_check_fails_on_a_record_shorter_than_the_window(tmp_path, capsys, chain):
     path = render_chain(tmp_path / "chain.txt", chain[1])
     lines = path.read_text().splitlines()
     path.write_text("\n".join(line for line in lines if line.startswith(" time") or float(line.split()[0]) < 12e-9))
-    code, out = run(slots, [path, "--vdd", VDD], capsys)
+    code, out = run(chaincheck, [path, "--vdd", VDD], capsys)
     assert code == 1
     assert "does not cover the window from 7.0 to 16.5 ns" in out
 
 
-def test_slots_runs_as_a_command_from_any_folder(tmp_path, chain):
+def test_chain_check_runs_as_a_command_from_any_folder(tmp_path, chain):
     path = render_chain(tmp_path / "chain.txt", chain[1])
-    result = subprocess.run(["python3", str(BLOCKS / "slots.py"), path.name, "--vdd", str(VDD)],
+    result = subprocess.run(["python3", str(BLOCKS / "chaincheck.py"), path.name, "--vdd", str(VDD)],
                             capture_output=True, text=True, cwd=tmp_path)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
-    assert result.stdout.rstrip().endswith("slots: pass (0 failed checks)")
-    result = subprocess.run(["python3", str(BLOCKS / "slots.py"), "absent.txt", "--vdd", str(VDD)],
+    assert result.stdout.rstrip().endswith("chain: pass (0 failed checks)")
+    result = subprocess.run(["python3", str(BLOCKS / "chaincheck.py"), "absent.txt", "--vdd", str(VDD)],
                             capture_output=True, text=True, cwd=tmp_path)
     print(result.stdout + result.stderr)
     assert result.returncode == 1
-    assert "slots: FAIL, absent.txt: wave file not found" in result.stdout
+    assert "chain: FAIL, absent.txt: wave file not found" in result.stdout
 
 
 # Sleep bench: 2 us asleep, dynamic nodes from mid-rail to alternate rails with a 20 ns time constant,
@@ -825,7 +825,7 @@ def test_mismatch_table_of_known_samples(tmp_path, capsys, images):
 @pytest.mark.parametrize("tone, noise, message", [
     ({1: tone_figures(38.0)}, "none", "failed: tone did not run"),
     ({1: tone_figures(38.0), 2: None}, "none", "failed: tone: no post.log"),
-    ({1: tone_figures(38.0), 2: "model.measure tone: record not covered\n"}, "none",
+    ({1: tone_figures(38.0), 2: "benchlib.measure tone: record not covered\n"}, "none",
      "failed: tone: post.log holds no figures"),
     ({1: tone_figures(38.0), 2: "pout_dbm = -1.6\nnr_db = 22.0\n"}, "22.00", "failed: tone: no image_dbc"),
 ])

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import dsm, timebase
+from benchlib import dsm, timebase
 
 N = 1 << 16
 

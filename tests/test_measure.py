@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import network, slots, stimulus, timebase
-from model.wave import MeasureError, read_wave
+from benchlib import network, slots, stimulus, timebase
+from benchlib.wave import MeasureError, read_wave
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,7 +19,7 @@ VDD = 1.2
 
 
 def run_measure(*args, env=None):
-    result = subprocess.run(["python3", "-m", "model.measure", *args], capture_output=True,
+    result = subprocess.run(["python3", "-m", "benchlib.measure", *args], capture_output=True,
                             text=True, cwd=ROOT, env=env)
     print(result.stdout + result.stderr)
     return result
@@ -69,7 +69,7 @@ def test_command_fails_on_a_bad_wave(tmp_path, stim, case):
         shutil.copy(CASES / case, tmp_path / "carrier.wave")
     result = run_measure("carrier", "--dir", str(tmp_path), "--stim", str(stim))
     assert result.returncode == 1
-    assert result.stderr.startswith("model.measure carrier:")
+    assert result.stderr.startswith("benchlib.measure carrier:")
     assert "pout_dbm" not in result.stdout
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import network, timebase
+from benchlib import network, timebase
 
 
 def test_lossless_match_delivers_all_power_at_the_carrier():

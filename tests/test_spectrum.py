@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from model import dsm, network, slots, spectrum, timebase
-from model.wave import MeasureError
+from benchlib import dsm, network, slots, spectrum, timebase
+from benchlib.wave import MeasureError
 
 FC = timebase.F_CARRIER
 TONE = timebase.tone_window()

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import dsm, measure, stimulus, timebase
+from benchlib import dsm, measure, stimulus, timebase
 
 SLOT = timebase.SLOT
 PERIOD = timebase.PERIOD
@@ -174,7 +174,7 @@ wrdata {tmp_path}/carrier.wave vload gp gn
     subprocess.run([ngspice, "-b", str(deck)], check=True, capture_output=True, cwd=tmp_path)
     amplitude = 1.2 * 4 * np.sin(np.pi / 4) / np.pi * np.sinc(timebase.EDGE / PERIOD)
     expected = 10 * np.log10(amplitude**2 / 100 / 1e-3)
-    result = subprocess.run(["python3", "-m", "model.measure", "carrier", "--dir", str(tmp_path),
+    result = subprocess.run(["python3", "-m", "benchlib.measure", "carrier", "--dir", str(tmp_path),
                              "--stim", str(tmp_path / "stim"), "--vdd", "1.2"],
                             capture_output=True, text=True, cwd=ROOT)
     print(result.stdout, result.stderr)

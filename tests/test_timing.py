@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from model import timebase, timing
-from model.wave import MeasureError
+from benchlib import timebase, timing
+from benchlib.wave import MeasureError
 
 VDD = 1.2
 EDGE = 40e-12

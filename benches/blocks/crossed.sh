@@ -33,7 +33,7 @@ if [ "${1:-}" = "--one" ]; then
     if [ $status = pass ]; then
         vdd=$(sed -n 's/^\.param vdd=//p' "$run/corner.inc")
         case $deck in
-            chain) python3 "$here/slots.py" "$run/chain.txt" --vdd "$vdd" >> "$log" 2>&1 || status=FAIL ;;
+            chain) python3 "$here/chaincheck.py" "$run/chain.txt" --vdd "$vdd" >> "$log" 2>&1 || status=FAIL ;;
             sleep) python3 "$here/sleepcheck.py" "$run/sleep.txt" --vdd "$vdd" >> "$log" 2>&1 || status=FAIL ;;
             upmux) python3 "$here/idlecheck.py" "$run/upmux.txt" --vdd "$vdd" >> "$log" 2>&1 || status=FAIL ;;
             *) grep -E "^(t_10mv_us|t_100mv_us|mid) |^burst:" "$run/ngspice.log" >> "$log" || status=FAIL ;;

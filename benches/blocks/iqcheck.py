@@ -6,13 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-# Put the checkout first on the path, so that the model imports when the script runs from a run folder.
+# Put the checkout first on the path, so that benchlib imports when the script runs from a run folder.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.slots import PHASE_SIGN  # noqa: E402
-from model.timebase import PERIOD, SLOT  # noqa: E402
-from model.timing import crossings  # noqa: E402
-from model.wave import MeasureError, read_table, table_parser  # noqa: E402
+from benchlib.slots import PHASE_SIGN  # noqa: E402
+from benchlib.timebase import PERIOD, SLOT  # noqa: E402
+from benchlib.timing import crossings  # noqa: E402
+from benchlib.wave import MeasureError, read_table, table_parser  # noqa: E402
 
 SLICES = 9
 STEP = SLOT / 112

@@ -44,7 +44,7 @@ END
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
 export PDK=ihp-sg13g2
 stop=$(sed -n 's/^\* stop_ns \([0-9.]*\).*/\1/p' "$here/$deck.sp")
-python3 "$here/stimulus.py" --stop "$stop" --out "$run/stim.inc" "$@"
+python3 "$here/blockstim.py" --stop "$stop" --out "$run/stim.inc" "$@"
 echo "run.sh: $deck at $corner in $run"
 cd "$run"
 begin=$(date +%s)

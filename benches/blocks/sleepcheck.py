@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-# Put the checkout first on the path, so that the model imports when the script runs from a run folder.
+# Put the checkout first on the path, so that benchlib imports when the script runs from a run folder.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.wave import read_table, table_parser  # noqa: E402
+from benchlib.wave import read_table, table_parser  # noqa: E402
 
 IDLE_HIGH = (3, 4, 5)
 TAPS = 9

@@ -6,10 +6,10 @@ import random
 import sys
 from pathlib import Path
 
-# Put the checkout first on the path, so that the model imports when the script runs from a run folder.
+# Put the checkout first on the path, so that benchlib imports when the script runs from a run folder.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model import stimulus, timebase  # noqa: E402
+from benchlib import stimulus, timebase  # noqa: E402
 
 SLOT = timebase.SLOT
 EDGE = timebase.EDGE

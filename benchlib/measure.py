@@ -18,7 +18,7 @@ TONE_COLUMNS = ("vload", "i_data", "q_data", "p0", "p1", "p2", "p3")
 def load_times(stim, bench):
     path = Path(stim) / "bench_times.json"
     if not path.is_file():
-        raise MeasureError(f"{path}: bench times not found; run python3 -m model.stimulus first")
+        raise MeasureError(f"{path}: bench times not found; run python3 -m benchlib.stimulus first")
     try:
         times = json.loads(path.read_text())
         window = times[bench]
@@ -30,7 +30,7 @@ def load_times(stim, bench):
 def load_streams(stim):
     path = Path(stim) / "tone_streams.npz"
     if not path.is_file():
-        raise MeasureError(f"{path}: tone streams not found; run python3 -m model.stimulus first")
+        raise MeasureError(f"{path}: tone streams not found; run python3 -m benchlib.stimulus first")
     try:
         with np.load(path) as data:
             return {name: data[name] for name in ("i", "q", "t_i", "t_q", "t_start")}
@@ -103,7 +103,7 @@ MEASURES = {"carrier": carrier, "tone": tone, "wake": wake}
 
 def main(argv=None):
     default = network.matched()
-    parser = argparse.ArgumentParser(prog="python3 -m model.measure")
+    parser = argparse.ArgumentParser(prog="python3 -m benchlib.measure")
     parser.add_argument("bench", choices=MEASURES)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder holding BENCH.wave (default $SIGNOFF_DIR)")
@@ -122,11 +122,11 @@ def main(argv=None):
     try:
         figures = MEASURES[args.bench](args.dir, args.stim, args)
     except (MeasureError, ValueError) as error:
-        print(f"model.measure {args.bench}: {error}", file=sys.stderr)
+        print(f"benchlib.measure {args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if not np.isfinite(value):
-            print(f"model.measure {args.bench}: {name} is not finite", file=sys.stderr)
+            print(f"benchlib.measure {args.bench}: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.4f}")
     return 0

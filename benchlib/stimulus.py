@@ -206,7 +206,7 @@ def write(out, sample_delay=timebase.SAMPLE_DELAY, carrier_periods=timebase.CARR
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.stimulus")
+    parser = argparse.ArgumentParser(prog="python3 -m benchlib.stimulus")
     parser.add_argument("--out", default="build/stim")
     parser.add_argument("--sample-delay-ps", type=float, default=timebase.SAMPLE_DELAY * 1e12)
     parser.add_argument("--carrier-periods", type=int, default=timebase.CARRIER_RECORD_PERIODS,

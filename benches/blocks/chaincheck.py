@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-# Put the checkout first on the path, so that the model imports when the script runs from a run folder.
+# Put the checkout first on the path, so that benchlib imports when the script runs from a run folder.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.timebase import SLOT  # noqa: E402
-from model.timing import crossings, slot_margins  # noqa: E402
-from model.wave import MeasureError, read_table, table_parser  # noqa: E402
+from benchlib.timebase import SLOT  # noqa: E402
+from benchlib.timing import crossings, slot_margins  # noqa: E402
+from benchlib.wave import MeasureError, read_table, table_parser  # noqa: E402
 
 SLICES = 9
 PHASES = ("ph0", "ph1", "ph2", "ph3", "p0", "p1", "p2", "p3", "clk_i", "clk_q")
@@ -36,9 +36,9 @@ def value_at(time, wave, t):
 
 
 def main(argv=None):
-    parser = table_parser("slots.py", window=True)
+    parser = table_parser("chaincheck.py", window=True)
     args = parser.parse_args(argv)
-    wave = read_table(parser, args, COLUMNS, "slots")
+    wave = read_table(parser, args, COLUMNS, "chain")
     if wave is None:
         return 1
     time = wave["time"]
@@ -48,7 +48,7 @@ def main(argv=None):
     failures = 0
 
     # measure the phase and clock edges
-    print("slots: phase and clock edges")
+    print("chain: phase and clock edges")
     rise = {n: crossings(time, wave[n], half, +1) for n in PHASES}
     fall = {n: crossings(time, wave[n], half, -1) for n in PHASES}
     for clock, phases in (("clk_i", ("ph1", "ph3")), ("clk_q", ("ph0", "ph2"))):
@@ -79,7 +79,7 @@ def main(argv=None):
             failures += 1
 
     # check the shift through both lines
-    print("slots: shift")
+    print("chain: shift")
     for line, clock, source in (("i", "clk_i", "din_i"), ("q", "clk_q", "din_q")):
         edges = rise[clock]
         edges = edges[edges > 1e-9]
@@ -99,7 +99,7 @@ def main(argv=None):
             failures += 1
 
     # measure clock to q and the slot margins at the NAND inputs
-    print("slots: clock to q and margins")
+    print("chain: clock to q and margins")
     record = (time >= start) & (time <= stop)
     for line, clock, users in (("i", "clk_i", ("p0", "p2")), ("q", "clk_q", ("p1", "p3"))):
         to_q = []
@@ -130,7 +130,7 @@ def main(argv=None):
             failures += 1
 
     # measure the outputs at the tap driver inputs
-    print("slots: outputs")
+    print("chain: outputs")
     worst_edge = 0.0
     worst_edge_wide = 0.0
     worst_skew = 0.0
@@ -196,9 +196,9 @@ def main(argv=None):
     # measure the supply power
     span = (time >= start) & (time <= stop)
     power = -np.mean(wave["vvdd#branch"][span]) * args.vdd
-    print(f"slots: supply power {power * 1e3:.2f} mW")
+    print(f"chain: supply power {power * 1e3:.2f} mW")
 
-    print(f"slots: {'FAIL' if failures else 'pass'} ({failures} failed checks)")
+    print(f"chain: {'FAIL' if failures else 'pass'} ({failures} failed checks)")
     return 1 if failures else 0
 
 

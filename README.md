@@ -163,7 +163,7 @@ that everything that failed is on the list in signoff/pending, which CI prints. 
 | cells/ | One subcircuit a file: the leaves clkbuf, tspc_ff, upmux, pacore, precharge, and the levels tapslice and jinfirpa. clkbuf also buffers sleep, the inverse of clk_en, for the flip-flops' clamps |
 | benches/ | The carrier, tone, wake and sleep decks, their harness (package, matching network, load) and the sequencer's d_cosim lines; benches/blocks/ holds the blocks' own design benches |
 | rtl/, tb/ | The sequencer, its d_cosim wrapper and its smoke deck |
-| model/ | The modulator, the stimulus writer, the network model and the spectrum and timing measures |
+| benchlib/ | The benches' Python library: the modulator, the stimulus writer, the network model and the spectrum and timing measures |
 | layout/ | The Magic Tcl script that draws pacore, and the script that draws its picture |
 | signoff/ | The sign-off configurations of the whole circuit (jinfirpa.toml) and of the drawn pacore (pacore.toml), the locked limits and the pending list |
 | tests/ | Unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |

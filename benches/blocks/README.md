@@ -12,7 +12,7 @@ benches/blocks/run.sh DECK CORNER [stimulus options]
 The corner is `tt` (1.2 V, 27 C), `ss_cold` (ss, 1.08 V, -40 C), `ss_hot` (ss, 1.08 V, 85 C) or
 `ff_hot` (ff, 1.32 V, 85 C), with the resistor and capacitor corners that go with it. The run
 folder is `build/blocks/DECK_CORNER` unless you set `BLOCK_RUN_DIR`. The phases, the data streams
-and `clk_en` come from `stimulus.py` as PWL sources behind 100 ohm with 40 ps edges. The option
+and `clk_en` come from `blockstim.py` as PWL sources behind 100 ohm with 40 ps edges. The option
 `--delay` places each data edge that long after a phase edge, plus one slot, and should be the
 typical phase to flip-flop clock delay d_s (211 ps).
 
@@ -20,12 +20,12 @@ typical phase to flip-flop clock delay d_s (211 ps).
 
 | Deck | What it holds | Stimulus options | Check |
 |---|---|---|---|
-| chain | clkbuf and nine tapslices, each output on a tap driver input | `--delay 211 --enable 0.5` | `slots.py chain.txt --vdd V`, `iqcheck.py chain.txt --vdd V` |
-| chain (wake) | the same, with `clk_en` rising just before ph2 falls | `--delay 211 --start 0.2 --enable 2.12` | `slots.py` |
+| chain | clkbuf and nine tapslices, each output on a tap driver input | `--delay 211 --enable 0.5` | `chaincheck.py chain.txt --vdd V`, `iqcheck.py chain.txt --vdd V` |
+| chain (wake) | the same, with `clk_en` rising just before ph2 falls | `--delay 211 --start 0.2 --enable 2.12` | `chaincheck.py` |
 | sleep | the same, asleep for 2 us, dynamic nodes started at mid-rail | `--delay 211 --asleep --phase-stop 0 --hold-data 1` (or 0) | `sleepcheck.py sleep.txt --vdd V` |
 | upmux | clkbuf and nine upmux cells, tap_en low before 2 ns and after 9 ns | `--delay 111 --enable 0.5` at tt | `idlecheck.py upmux.txt --vdd 1.2` |
 
-`slots.py` prints d_s, the phase buffer delays and pulse widths, the shift through both lines,
+`chaincheck.py` prints d_s, the phase buffer delays and pulse widths, the shift through both lines,
 clock-to-q, the set-up and hold margins at the NAND inputs, the output edges, the rfp to rfn
 crossing, the narrowest output pulse, the up-conversion rule and the supply power of clkbuf and
 the nine slices. Margins are taken at the 50 % crossings. A set-up margin runs from a data edge at
@@ -50,7 +50,7 @@ as the kit's parasitic elements. Do not add them again at the top level.
 ## Results
 
 All figures are schematic, from the chain deck with seed 1 (`run.sh chain CORNER --delay 211
---enable 0.5`, then `slots.py` and `iqcheck.py`), run on the cells as they stand in this tree. The
+--enable 0.5`, then `chaincheck.py` and `iqcheck.py`), run on the cells as they stand in this tree. The
 tt, ss_cold and ff_hot runs were repeated on these cells after the ss_hot case was added to the
 runner, and gave the same figures.
 
@@ -140,7 +140,7 @@ already hold gp and gn near mid-rail at the carrier.
 
 `benches/blocks/crossed.sh [CORNER ...]` runs settle, settle_high and burst at each crossed corner
 (all nine unless you name some), then chain, sleep and upmux, two ngspice runs at a time, in
-`build/crossed` unless you set `CROSSED_RUN_DIR`. It checks each run with `slots.py`,
+`build/crossed` unless you set `CROSSED_RUN_DIR`. It checks each run with `chaincheck.py`,
 `sleepcheck.py`, `idlecheck.py` and `prechargecheck.py`, writes one log a run in `logs/` with the
 hashes of the cells that it used, and prints `crossed: pass` only when every run and check has
 passed. The corners are cases of run.sh. The document "Crossed corners" in doc/ defines them,
