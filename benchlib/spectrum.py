@@ -78,14 +78,14 @@ def image_dbc(t, vload, t0, t1):
     return 20 * np.log10(abs(a[tone]) / abs(a[image]))
 
 
-def noise_to_tone(t, v, t0, t1, band=NOISE_BAND, network=None):
+def noise_to_tone(t, v, t0, t1, band=NOISE_BAND, network=None, points_per_period=POINTS_PER_PERIOD):
     """Power in the bins 250 to 450 MHz either side of the carrier over the tone bin's power.
 
     With a network, each bin is first divided by the network's transfer, which refers a load
     voltage back to the array's own output.
     """
     carrier, tone, _ = tone_bins(t0, t1)
-    a = amplitudes(t, v, t0, t1)
+    a = amplitudes(t, v, t0, t1, points_per_period)
     offset = np.abs(np.arange(a.size) - carrier) / (t1 - t0)
     slack = 1e-6 / (t1 - t0)
     in_band = (offset >= band[0] - slack) & (offset <= band[1] + slack)

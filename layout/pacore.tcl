@@ -534,4 +534,7 @@ foreach cell [cellname list allcells] {
 }
 writeall force
 gds write $outdir/pacore.gds
+
+# abstract for integration, with the whole block as obstruction around the pins
+lef write $outdir/pacore.lef -hide
 quit -noprompt

@@ -12,7 +12,7 @@ module seq #(
   output logic tap_en
 );
 
-  localparam int FILL_CYCLES = 3;
+  localparam int FILL_CYCLES = 1;
   localparam int HOLD_WIDTH = RESET_HOLD_CYCLES > 1 ? $clog2(RESET_HOLD_CYCLES) : 1;
 
   typedef enum logic [3:0] {

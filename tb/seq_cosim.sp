@@ -97,12 +97,12 @@ let en_to_tap_worst = en_to_tap_worst * 1e9
 let en_to_tap_best = en_to_tap_best * 1e9
 echo "en_to_tap_worst_ns = $&en_to_tap_worst"
 echo "en_to_tap_best_ns = $&en_to_tap_best"
-if en_to_tap_worst_cycles lt 7.9 or en_to_tap_worst_cycles gt 8.2
-  echo "FAIL wake-up at the worst phase is not 8 cycles"
+if en_to_tap_worst_cycles lt 5.9 or en_to_tap_worst_cycles gt 6.2
+  echo "FAIL wake-up at the worst phase is not 6 cycles"
   let failures = failures + 1
 end
-if en_to_tap_best_cycles lt 6.9 or en_to_tap_best_cycles gt 7.2
-  echo "FAIL wake-up at the best phase is not 7 cycles"
+if en_to_tap_best_cycles lt 4.9 or en_to_tap_best_cycles gt 5.2
+  echo "FAIL wake-up at the best phase is not 5 cycles"
   let failures = failures + 1
 end
 

@@ -1,0 +1,125 @@
+// Real-number model bench
+
+module tb_rnm;
+
+  localparam int STEPS_PER_SLOT = 32;
+  localparam int STEPS_PER_POINT = 4;
+  localparam real SLOT = 1.0 / 3.6e9;
+
+  logic clk_step = 1'b0;
+  logic clk_slot = 1'b0;
+  logic tap_en = 1'b0;
+  logic din_i = 1'b0;
+  logic din_q = 1'b0;
+
+  real vdd, ron_unit, c_unit, c_par;
+  real l_series, c_shunt, l_load, q_inductor, r_load, f_carrier, step;
+  real v_fir, r_fir, c_fir, t_fir, load_fir;
+  real v_one, r_one, c_one, t_one, load_one;
+  real source_fir, source_one;
+
+  int samples, tap_on, stream_file, out_file;
+  string stream_path, out_path;
+
+  // Streams through the Hann taps
+  jinfirpa_rnm fir (
+    .clk_slot(clk_slot), .tap_en(tap_en), .din_i(din_i), .din_q(din_q), .vdd(vdd),
+    .ron_unit(ron_unit), .c_unit(c_unit), .c_par(c_par),
+    .v_array(v_fir), .r_array(r_fir), .c_array(c_fir), .c_top(t_fir)
+  );
+
+  // The same streams through one tap of equal total capacitance
+  jinfirpa_rnm #(
+    .WEIGHTS({8'd40, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0}),
+    .SLEEP_HIGH(9'b000000000)
+  ) one (
+    .clk_slot(clk_slot), .tap_en(tap_en), .din_i(din_i), .din_q(din_q), .vdd(vdd),
+    .ron_unit(ron_unit), .c_unit(c_unit), .c_par(c_par),
+    .v_array(v_one), .r_array(r_one), .c_array(c_one), .c_top(t_one)
+  );
+
+  assign source_fir = v_fir - vdd / 2.0;
+  assign source_one = v_one - vdd / 2.0;
+
+  match_network network_fir (
+    .clk_step(clk_step), .step(step), .v_source(source_fir), .r_array(r_fir), .c_array(c_fir),
+    .c_top(t_fir), .l_series(l_series), .c_shunt(c_shunt), .l_load(l_load),
+    .q_inductor(q_inductor), .r_load(r_load), .f_carrier(f_carrier), .v_load(load_fir)
+  );
+
+  match_network network_one (
+    .clk_step(clk_step), .step(step), .v_source(source_one), .r_array(r_one), .c_array(c_one),
+    .c_top(t_one), .l_series(l_series), .c_shunt(c_shunt), .l_load(l_load),
+    .q_inductor(q_inductor), .r_load(r_load), .f_carrier(f_carrier), .v_load(load_one)
+  );
+
+  function automatic real real_arg(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) begin
+      $display("tb_rnm: missing +%s", name);
+      $fatal(1);
+    end
+    return value;
+  endfunction
+
+  initial begin
+    int code, bit_i, bit_q;
+
+    // Read the corner's parameters
+    vdd = real_arg("vdd");
+    ron_unit = real_arg("ron_unit");
+    c_unit = real_arg("c_unit");
+    c_par = real_arg("c_par");
+    l_series = real_arg("l_series");
+    c_shunt = real_arg("c_shunt");
+    l_load = real_arg("l_load");
+    q_inductor = real_arg("q_inductor");
+    r_load = real_arg("r_load");
+    f_carrier = 900e6;
+    step = SLOT / STEPS_PER_SLOT;
+    if (!$value$plusargs("samples=%d", samples) || !$value$plusargs("tap_on=%d", tap_on) ||
+        !$value$plusargs("streams=%s", stream_path) || !$value$plusargs("out=%s", out_path)) begin
+      $display("tb_rnm: needs +samples, +tap_on, +streams and +out");
+      $fatal(1);
+    end
+
+    stream_file = $fopen(stream_path, "r");
+    out_file = $fopen(out_path, "w");
+    if (stream_file == 0 || out_file == 0) begin
+      $display("tb_rnm: cannot open %s or %s", stream_path, out_path);
+      $fatal(1);
+    end
+    $fdisplay(out_file, "time vload_fir vload_one");
+    $display("tb_rnm: %0d samples, taps on at sample %0d", samples, tap_on);
+
+    // Run two slots a sample, the streams changing before each I slot
+    for (int n = 0; n < samples; n++) begin
+      code = $fscanf(stream_file, "%d %d\n", bit_i, bit_q);
+      if (code != 2) begin
+        $display("tb_rnm: stream file ends or is garbled at sample %0d", n);
+        $fatal(1);
+      end
+      din_i = bit_i[0];
+      din_q = bit_q[0];
+      tap_en = n >= tap_on;
+
+      for (int slot = 0; slot < 2; slot++) begin
+        #1 clk_slot = 1'b1;
+        #1 clk_slot = 1'b0;
+        for (int s = 1; s <= STEPS_PER_SLOT; s++) begin
+          #1 clk_step = 1'b1;
+          #1 clk_step = 1'b0;
+          if (s % STEPS_PER_POINT == 0)
+            $fdisplay(out_file, "%.12e %.9e %.9e", ((2 * n + slot) * STEPS_PER_SLOT + s) * step,
+                      load_fir, load_one);
+        end
+      end
+      if (n % 8192 == 8191) $display("tb_rnm: %0d samples", n + 1);
+    end
+
+    $fclose(out_file);
+    $display("tb_rnm: done");
+    $finish;
+  end
+
+endmodule

@@ -33,7 +33,7 @@ output is low.
 | HOLD | 1 | 0 | 1 | 0 | After RESET_HOLD_CYCLES cycles, CLOCK_ON if en is high, otherwise SLEEP |
 | SLEEP | 1 | 0 | 1 | 0 | CLOCK_ON when en is high |
 | CLOCK_ON | 1 | 1 | 1 | 0 | FILL, or SLEEP if en is low |
-| FILL | 1 | 1 | 1 | 0 | PRECHARGE_OFF after 3 cycles, or SLEEP as soon as en is low |
+| FILL | 1 | 1 | 1 | 0 | PRECHARGE_OFF, or SLEEP if en is low |
 | PRECHARGE_OFF | 1 | 1 | 0 | 0 | RUN, or PRECHARGE_ON if en is low |
 | RUN | 1 | 1 | 0 | 1 | TAP_OFF when en is low |
 | TAP_OFF | 1 | 1 | 0 | 0 | PRECHARGE_ON |
@@ -54,8 +54,8 @@ the input against the clock.
 | rst_n rising | div_en and pre_en rising | 3rd | 4.4 to 6.7 ns |
 | div_en rising | first possible clk_en rising | 4096th | 9.1 us |
 | en rising | clk_en rising | 3rd | 4.4 to 6.7 ns |
-| en rising | pre_en falling | 7th | 13.3 to 15.6 ns |
-| en rising | tap_en rising | 8th | 15.6 to 17.8 ns |
+| en rising | pre_en falling | 5th | 8.9 to 11.1 ns |
+| en rising | tap_en rising | 6th | 11.1 to 13.3 ns |
 | en falling | tap_en falling | 3rd | 4.4 to 6.7 ns |
 | en falling | pre_en rising | 4th | 6.7 to 8.9 ns |
 | en falling | clk_en falling | 5th | 8.9 to 11.1 ns |
@@ -112,9 +112,9 @@ en falls. It prints each figure, prints `failures = N` last and exits with statu
 | Figure | Result |
 |---|---|
 | hold_cycles (div_en to clk_en) | 4096 |
-| release_to_tap_cycles | 4103.3 |
-| en_to_tap_worst_ns | 17.87 (8.04 cycles) |
-| en_to_tap_best_ns | 15.79 (7.11 cycles) |
+| release_to_tap_cycles | 4101.3 |
+| en_to_tap_worst_ns | 13.41 (6.04 cycles) |
+| en_to_tap_best_ns | 11.34 (5.10 cycles) |
 | sleep_after_5_edges | 1 |
 | awake_after_4_edges | 1 |
 | sleep_at_end | 1 |
