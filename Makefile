@@ -52,7 +52,7 @@ signoff: stim cosim layout
 test: pytest smoke signoff
 
 # pacore layout from the kit's device generators, and its picture
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot plots
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
@@ -91,3 +91,10 @@ mismatch: stim cosim layout
 	$(PYTHON) benches/blocks/mismatch.py $(MISMATCH_OUT)/carrier $(MISMATCH_OUT)/tone --samples $(MISMATCH_SAMPLES) \
 		--logs $(MISMATCH_OUT)/carrier.log $(MISMATCH_OUT)/tone.log --out doc/mismatch.rst \
 		--command "make stim cosim" --command "$(MISMATCH_CARRIER)" --command "$(MISMATCH_TONE)"
+
+# datasheet curves from a sign-off run's folders (needs matplotlib)
+PLOT_RUNS ?= build/signoff/jinfirpa/spec
+PLOT_LABEL ?= sign-off run
+plots:
+	$(PYTHON) doc/plots.py --values $(PLOT_RUNS)/values.csv --tone $(PLOT_RUNS)/tone/tt \
+		--model $(PLOT_RUNS)/model/tt --wake $(PLOT_RUNS)/wake/ss_cold --label "$(PLOT_LABEL)"

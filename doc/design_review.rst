@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had no part in it and wo
 requirements and the plan alone, by hand calculation and with the kit's model files. A second
 reading of the plan added cases R2-1 to R2-3, and a fresh reading of the changed plan C-1 to C-6.
 Cases C-7 to C-14 come from the drawn core, a one-second burst and the block benches at crossed
-corners. The last column names the bench or test that covers each case.
+corners. Cases C-15 to C-20 come from a fresh reading of the shorter fill and the real-number
+model by a reader who had only the specification and the plan. The last column names the bench or
+test that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +202,51 @@ corners. The last column names the bench or test that covers each case.
      - Taps 3 and 7 have five first-stage slices and taps 4 to 6 six, about 9 to 10 fF a micron
        on every tap line. The noise at ss_hot rose to 21.9 dB.
      - tone bench on the extracted pacore, rows function_typ and function
+   * - C-15
+     - The one-cycle fill brings the wake-up to 16.1 ns at ss_cold (six clk450 cycles from en to
+       tap_en at the worst phase of en, then about 2.7 ns to settle), so the goal of 15 ns is not
+       met.
+     - serious (goal only; the 30 ns limit keeps 14 ns of margin)
+     - The fill was cut from three cycles to one, the most that the delay lines allow. A
+       one-flop synchroniser was not taken (doc/wake_up.rst).
+     - wake bench at every corner; tb/seq_tb.sv checks clk_en leading tap_en by three cycles and
+       en to clk_en within three edges
+   * - C-16
+     - A model with the design's tap weights written in cannot see a slip in the tap wiring: a
+       slice fed from the wrong neighbour, or taps swapped, lowers the circuit's noise reduction
+       by up to 12.9 dB while the model still prints the design's figure.
+     - serious
+     - The model bench decodes each array port's stream delay and inversion from random streams
+       in a whole-circuit run, and takes each port's capacitance from the extracted pacore, so
+       the model's filter is the one drawn and wired.
+     - model bench, rows noise and agreement; planted fault tests/faults/tap3_lines_swapped.patch
+   * - C-17
+     - The model first held no wake-up time constant.
+     - serious
+     - The model bench takes the tap enable's latency from the whole-circuit run and prints the
+       model's rise to 63 % of the final fundamental beside the transistors'. The model does not
+       run the sequencer, whose cycles the logic bench checks.
+     - model bench figures rise_model_ns and rise_transistors_ns at every corner
+   * - C-18
+     - The plan writes rfp = p0·I + p1·Q + p2·/I + p3·/Q, while the model sends I, /Q, /I, Q,
+       which is the mirror image about the carrier.
+     - minor
+     - None needed. The circuit sends I, /Q, /I, Q, as the tone bench's record shows with the
+       tone above the carrier, and the model follows the circuit.
+     - tests/test_model.py test_model_puts_the_tone_above_the_carrier; tone bench row image
+   * - C-19
+     - Row agreement alone lets the driver resistance range from 0 to about 565 ohm at tt, so a
+       biased fit could go unseen.
+     - minor
+     - The fit removes the top-plate parasitic before it takes the branch resistance, so the
+       model reproduces the extracted admittance at 300 and 900 MHz by construction. The
+       precharge sits behind at least 200 kohm and adds no load at 900 MHz.
+     - tests/test_model.py fit tests; model bench prints r_branch_ohm, c_array_ff, c_par_ff
+   * - C-20
+     - The plan's 27.0 dB of noise reduction ignores the matching network, which weights the band.
+       Ideal taps give 24.5 dB at the load, so the 26 dB stretch row is out of reach with these
+       taps and this network (25.97 dB for the best Hann rounding with an ideal modulator).
+     - minor (stretch row)
+     - None. The model measures at the load and gives about 22.8 dB at tt. The stretch row is
+       printed as missed.
+     - model bench, row noise_stretch

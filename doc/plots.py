@@ -36,31 +36,36 @@ def tone_spectrum(tone_dir, model_dir, stim, out, label):
     _, tone, _ = spectrum.tone_bins(t0, t1)
     f = np.arange(a.size) / (t1 - t0)
 
-    # Model record of 2^15 samples, both the taps and one tap
+    # Model record of 2^15 samples, both the taps and one tap, its power summed into the same bins
     with (Path(model_dir) / "model_tone.out").open() as handle:
         handle.readline()
         data = np.loadtxt(handle)
     m0 = 1024 * timebase.T_SAMPLE
     m1 = m0 + (1 << 15) * timebase.T_SAMPLE
-    taps = spectrum.amplitudes(data[:, 0], data[:, 1], m0, m1, 32)
-    one = spectrum.amplitudes(data[:, 0], data[:, 2], m0, m1, 32)
-    _, model_tone, _ = spectrum.tone_bins(m0, m1)
-    fm = np.arange(taps.size) / (m1 - m0)
+    ratio = int(round((m1 - m0) / (t1 - t0)))
+    binned = {}
+    for column, name in ((1, "taps"), (2, "one")):
+        power = np.abs(spectrum.amplitudes(data[:, 0], data[:, column], m0, m1, 32)) ** 2
+        count = power.size // ratio - 1
+        centred = power[ratio // 2:ratio // 2 + count * ratio].reshape(count, ratio).sum(axis=1)
+        binned[name] = np.sqrt(centred)
+    fm = (np.arange(binned["taps"].size) + 1) / (t1 - t0)
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     near = np.abs(fm - timebase.F_CARRIER) < SPAN
-    axes.plot((fm[near] - timebase.F_CARRIER) / 1e6, relative_db(one[near], abs(one[model_tone])),
-              color="0.75", lw=0.5, label="model, one tap of 40 units")
-    axes.plot((fm[near] - timebase.F_CARRIER) / 1e6, relative_db(taps[near], abs(taps[model_tone])),
-              color="tab:blue", lw=0.5, label="model, Hann taps")
+    k_tone = tone - 1
+    axes.plot((fm[near] - timebase.F_CARRIER) / 1e6, relative_db(binned["one"][near], binned["one"][k_tone]),
+              color="0.6", lw=1, label="model, one tap of 40 units")
+    axes.plot((fm[near] - timebase.F_CARRIER) / 1e6, relative_db(binned["taps"][near], binned["taps"][k_tone]),
+              color="tab:blue", lw=1, label="model, Hann taps")
     near = np.abs(f - timebase.F_CARRIER) < SPAN
     axes.plot((f[near] - timebase.F_CARRIER) / 1e6, relative_db(a[near], abs(a[tone])), "o",
               color="tab:red", ms=3, label=f"transistors, {label}")
     for edge in (-450, -250, 250, 450):
         axes.axvline(edge, color="0.5", lw=0.5, ls=":")
     axes.set_xlabel("offset from 900 MHz (MHz)")
-    axes.set_ylabel("dB below the tone")
-    axes.set_ylim(-110, 5)
+    axes.set_ylabel("dB below the tone, 14.06 MHz bins")
+    axes.set_ylim(-90, 5)
     axes.legend(fontsize=7, loc="lower left")
     axes.set_title("0.7 full-scale tone at 14.06 MHz", fontsize=9)
     figure.tight_layout()
@@ -78,6 +83,7 @@ def wake_envelope(wake_dir, stim, out, label):
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axes.plot((ends - en) * 1e9, power, color="tab:blue", lw=1)
     axes.axhline(power[-1] - 1, color="0.5", lw=0.5, ls=":")
+    axes.set_xlim(-2, 40)
     axes.set_xlabel("time from en rising (ns)")
     axes.set_ylabel("fundamental (dBm)")
     axes.set_ylim(power[-1] - 30, power[-1] + 3)

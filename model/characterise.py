@@ -12,14 +12,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benchlib import dsm, spectrum, timebase  # noqa: E402
-from benchlib.measure import load_times  # noqa: E402
+from benchlib import dsm, slots, spectrum, stimulus, timebase  # noqa: E402
 from benchlib.wave import MeasureError, read_wave  # noqa: E402
 
-UNITS = 40
+TAPS = 9
+PORTS = [f"rfp{k}" for k in range(1, TAPS + 1)] + [f"rfn{k}" for k in range(1, TAPS + 1)]
 AC_FREQUENCIES = (0.3e9, 0.9e9)
-SHARE_STEP = 1.0e-9
-SHARE_STOP = 2.0e-9
+STEP_FIRST = (1.0e-9, 6.0e-9)
+STEP_APART = 0.5e-9
+STEP_STOP = 11.0e-9
 NETWORK = {"l_series": 30.3e-9, "c_shunt": 1.53e-12, "l_load": 7.66e-9, "q_inductor": 15.0,
            "r_load": timebase.R_LOAD}
 NR_SAMPLES = 1 << 15
@@ -28,9 +29,18 @@ CARRIER_SAMPLES = 256
 CARRIER_TAP_ON = 16
 CARRIER_PERIODS = 64
 POINTS_PER_PERIOD = 32
+MATCH_NEEDED = 0.97
+MATCH_RIVAL = 0.90
 
-# burst.inc raises tap enable 2.2 ns after the precharge release, over 50 ps
+# Whole-circuit run: the full-scale carrier from tap enable, random streams for the decode, and the
+# full-scale carrier again for the fundamental. burst.inc raises tap enable 2.2 ns after the
+# precharge release, over 50 ps.
 TAP_ON = timebase.T_RELEASE + 2.225e-9
+RANDOM_SENT = (14.0e-9, 22.0e-9)
+DECODE_END = 27.0e-9
+RECORD_START = 30.0e-9
+RECORD_PERIODS = 8
+RANDOM_SEED = 20261220
 
 SOURCES = ["jinfirpa_rnm.sv", "match_network.sv", "tb_rnm.sv"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -52,21 +62,40 @@ def branch_fit(frequency, admittance, c_array, c_par):
     return resistance
 
 
-def split_capacitance(frequency, admittance, share):
-    """Array and top-plate parasitic capacitance from the low-frequency admittance and the charge share.
+def port_capacitance(frequency, admittance, shares):
+    """Each port's capacitance and the top plate's parasitic from the admittance and the charge shares.
 
-    The imaginary part at a low frequency is the whole top-plate capacitance, and a step of every
-    bottom plate moves the floating top plate by the array's share of it.
+    The imaginary part of the admittance at a low frequency is the whole top-plate capacitance, and
+    a step on one port moves the floating top plate by that port's share of it.
     """
-    if not 0 < share < 1:
-        raise MeasureError(f"charge share {share} is outside 0 to 1")
+    shares = np.asarray(shares, dtype=float)
+    if np.any(shares < 0) or not 0 < np.sum(shares) < 1:
+        raise MeasureError(f"charge shares {np.round(shares, 4)} must be positive and sum to under 1")
     total = float(np.imag(admittance)) / (2 * np.pi * frequency)
     if not np.isfinite(total) or total <= 0:
         raise MeasureError(f"top-plate capacitance {total} F is not positive")
-    return share * total, (1 - share) * total
+    return shares * total, (1 - np.sum(shares)) * total
 
 
-def charge_share(t, v, t_step, vdd, settle=0.5e-9):
+def decode_port(levels, candidates):
+    """Stream delay and inversion of one port from its slot levels.
+
+    candidates maps (delay, inverted) to the expected levels of the same slots. The best candidate
+    must match at least MATCH_NEEDED of the slots and every other one at most MATCH_RIVAL.
+    """
+    levels = np.asarray(levels, dtype=bool)
+    scores = {key: float(np.mean(levels == np.asarray(expected, dtype=bool)))
+              for key, expected in candidates.items()}
+    ranked = sorted(scores, key=scores.get, reverse=True)
+    best = ranked[0]
+    if scores[best] < MATCH_NEEDED:
+        raise MeasureError(f"no stream delay fits the port: best {best} matches {scores[best]:.3f}")
+    if len(ranked) > 1 and scores[ranked[1]] > MATCH_RIVAL:
+        raise MeasureError(f"two stream delays fit the port: {best} and {ranked[1]}")
+    return best, scores[best]
+
+
+def charge_share(t, v, t_step, vdd, settle=0.2e-9):
     """Top-plate step over the bottom-plate step, from the floating outp before and after the edge."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -128,12 +157,13 @@ def ngspice(folder, name, text):
         raise CharacteriseError(f"ngspice {name} failed, see {folder / (name + '.log')}")
 
 
-def pacore_lines(header, netlist, level):
-    rf = " ".join(["rf"] * 18)
-    return (f".include {header}\n.include {netlist}\n"
-            "vdda vdda 0 {vdd}\nvss vss 0 0\n"
-            f"vrf rfs 0 {level}\nrrf rfs rf 100\n"
-            f"xpa {rf} vdda vss outp outn pacore\n")
+def pacore_lines(header, netlist, sources):
+    """The extracted pacore with one source behind 100 ohm on each port."""
+    lines = [f".include {header}", f".include {netlist}", "vdda vdda 0 {vdd}", "vss vss 0 0"]
+    for port in PORTS:
+        lines += [f"v{port} {port}_s 0 {sources[port]}", f"r{port} {port}_s {port} 100"]
+    lines.append(f"xpa {' '.join(PORTS)} vdda vss outp outn pacore")
+    return "\n".join(lines) + "\n"
 
 
 def admittance_run(folder, header, netlist, level, label):
@@ -143,7 +173,8 @@ def admittance_run(folder, header, netlist, level, label):
         lines.append(f"ac lin 1 {f:.6g} {f:.6g}\n"
                      f"let yr = real(-i(vp))\nlet yi = imag(-i(vp))\n"
                      f"echo \"{f:.6g} $&yr $&yi\" >> adm_{label}.txt\ndestroy all\n")
-    text = (f"pacore admittance at outp, tap inputs at {label}\n" + pacore_lines(header, netlist, level)
+    text = (f"pacore admittance at outp, ports at {label}\n"
+            + pacore_lines(header, netlist, {port: level for port in PORTS})
             + "vp outp 0 dc {vdd/2} ac 1\nvn outn 0 {vdd/2}\n"
             ".control\nset num_threads=1\n"
             f"echo \"frequency yr yi\" > adm_{label}.txt\n" + "".join(lines) + "quit\n.endc\n.end\n")
@@ -167,42 +198,144 @@ def read_admittance(path):
     return {f: table[min(table, key=lambda g: abs(g - f))] for f in AC_FREQUENCIES}
 
 
+def step_times():
+    """Each port's step: the p side's one after another, then the n side's."""
+    return {port: STEP_FIRST[j // TAPS] + (j % TAPS) * STEP_APART for j, port in enumerate(PORTS)}
+
+
 def share_run(folder, header, netlist):
-    text = ("pacore charge share, every bottom plate stepped with outp floating\n"
-            + pacore_lines(header, netlist, f"pwl(0 0 {SHARE_STEP:.4g} 0 {SHARE_STEP + 40e-12:.4g} {{vdd}})")
-            + "rp outp mid 1e12\nvp mid 0 {vdd/2}\nvn outn 0 {vdd/2}\n"
-            f".ic v(outp)={{vdd/2}}\n.tran 5p {SHARE_STOP:.4g}\n"
+    sources = {port: f"pwl(0 0 {t - 20e-12:.5g} 0 {t + 20e-12:.5g} {{vdd}})" for port, t in step_times().items()}
+    text = ("pacore charge shares, one port after another with both outputs floating\n"
+            + pacore_lines(header, netlist, sources)
+            + "rp outp mid 1e12\nrn outn mid 1e12\nvmid mid 0 {vdd/2}\n"
+            f".ic v(outp)={{vdd/2}} v(outn)={{vdd/2}}\n.tran 5p {STEP_STOP:.4g}\n"
             ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
-            "let top = v(outp)\nwrdata share.wave top\nquit\n.endc\n.end\n")
+            "let top_p = v(outp)\nlet top_n = v(outn)\nwrdata share.wave top_p top_n\nquit\n.endc\n.end\n")
     ngspice(folder, "share", text)
-    wave = read_wave(folder / "share.wave", ["top"])
-    return wave["time"], wave["top"]
+    return read_wave(folder / "share.wave", ["top_p", "top_n"])
 
 
-def carrier_run(folder, header, netlist):
-    deck = (ROOT / "benches/carrier.sp").read_text().replace("$ROOT", str(ROOT))
-    title, rest = deck.split("\n", 1)
-    text = f"{title} (model bench)\n.include {header}\n.include {netlist}\n{rest}"
-    ngspice(folder, "carrier", text)
-    wave = read_wave(folder / "carrier.wave", ["vload"])
-    return wave["time"], wave["vload"]
+def port_nets(path):
+    """Nets on pacore's ports in the top level, in the order of PORTS."""
+    text = Path(path).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == "xpa":
+            if len(fields) < 2 + len(PORTS) or fields[-1] != "pacore":
+                raise CharacteriseError(f"{path}: pacore's instance has {len(fields) - 2} nets")
+            return fields[1:1 + len(PORTS)]
+    raise CharacteriseError(f"{path}: no pacore instance xpa")
+
+
+def decode_streams():
+    """Random streams for the samples sent in the decode window, full scale before and after."""
+    count = int(np.ceil((RECORD_START + RECORD_PERIODS * timebase.PERIOD) / timebase.T_SAMPLE)) + 4
+    m = np.arange(count)
+    rng = np.random.default_rng(RANDOM_SEED)
+    random = (timebase.i_send(m) >= RANDOM_SENT[0]) & (timebase.i_send(m) < RANDOM_SENT[1])
+    i_bits = np.where(random, rng.choice([-1, 1], count), 1)
+    q_bits = np.where(random, rng.choice([-1, 1], count), 1)
+    return {"i": i_bits, "q": q_bits, "t_i": timebase.i_send(m), "t_q": timebase.q_send(m),
+            "t_start": timebase.T_START}
+
+
+def decode_run(folder, header, netlist, streams):
+    t_stop = RECORD_START + RECORD_PERIODS * timebase.PERIOD
+    t_end = t_stop + timebase.PERIOD
+    sources = {f"ph{k}_s": stimulus.phase_points(k, t_end) for k in range(4)}
+    sources["clk450_s"] = stimulus.clk450_points(t_end)
+    m = np.arange(streams["i"].size)
+    sources["din_i_s"] = stimulus.stream_points(streams["i"], timebase.i_change(m), t_end)
+    sources["din_q_s"] = stimulus.stream_points(streams["q"], timebase.q_change(m), t_end)
+    (folder / "decode.inc").write_text(stimulus.include_text("decode", sources))
+
+    nets = port_nets(ROOT / "cells/jinfirpa.sp")
+    probes = "\n".join(f"let {port} = v(xdut.{net})" for port, net in zip(PORTS, nets))
+    text = (f"jinfirpa tap decode and full-scale carrier\n.include {header}\n.include {netlist}\n"
+            f".param t_release={timebase.T_RELEASE:.6e}\n"
+            f".include decode.inc\n.include {ROOT}/cells/tapslice.sp\n.include {ROOT}/cells/jinfirpa.sp\n"
+            f".include {ROOT}/benches/harness.inc\n.include {ROOT}/benches/burst.inc\n"
+            f".save v(lp) v(ln) {' '.join(f'v(xdut.{net})' for net in nets)}\n"
+            f".tran 10p {t_stop:.6e} 0 20p\n"
+            ".control\nset num_threads=1\nrun\nlet vload = v(lp) - v(ln)\n" + probes + "\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            f"wrdata decode.wave vload {' '.join(PORTS)}\nquit\n.endc\n.end\n")
+    ngspice(folder, "decode", text)
+    return read_wave(folder / "decode.wave", ["vload", *PORTS])
+
+
+def slot_levels(t, v, vdd, first, count, offset):
+    """Each slot's level, taken offset into the slot."""
+    times = timebase.T_START + (first + np.arange(count)) * timebase.SLOT + offset
+    return np.interp(times, t, v) > vdd / 2
+
+
+def decode(wave, streams, vdd):
+    """Delay, inversion and sleep level of every port, and the tap enable's latency."""
+    first = int(np.ceil((RANDOM_SENT[0] + 0.5e-9 - timebase.T_START) / timebase.SLOT))
+    count = int((DECODE_END - timebase.T_START) / timebase.SLOT) - first
+    candidates = {}
+    for delay in range(16):
+        taps = np.zeros(delay + 1)
+        taps[delay] = 1
+        values = slots.slot_values(streams["i"], streams["q"], streams["t_i"], streams["t_q"], taps,
+                                   streams["t_start"])[first:first + count]
+        candidates[(delay, 0)] = values > 0
+        candidates[(delay, 1)] = values < 0
+
+    # Take every port at the offset into the slot where the ports match best
+    best = None
+    for offset in np.arange(0.1, 1.0, 0.1) * timebase.SLOT:
+        try:
+            found = {port: decode_port(slot_levels(wave["time"], wave[port], vdd, first, count, offset),
+                                       candidates) for port in PORTS}
+        except MeasureError:
+            continue
+        score = sum(match for _, match in found.values())
+        if best is None or score > best[0]:
+            best = (score, found)
+    if best is None:
+        raise MeasureError("no slot offset decodes every port")
+
+    # Sleep levels before tap enable, and the first port to leave its sleep level
+    t = wave["time"]
+    asleep = (t > TAP_ON - 1.0e-9) & (t < TAP_ON)
+    idle = {port: bool(np.mean(wave[port][asleep]) > vdd / 2) for port in PORTS}
+    leave = []
+    for port in PORTS:
+        moved = np.flatnonzero((t > TAP_ON) & ((wave[port] > vdd / 2) != idle[port]))
+        if moved.size:
+            leave.append(t[moved[0]])
+    if not leave:
+        raise MeasureError("no port leaves its sleep level after tap enable")
+
+    # Count delays from the earliest port, because the slots are read a fixed time after the phases
+    earliest = min(best[1][port][0][0] for port in PORTS)
+    ports = {port: (best[1][port][0][0] - earliest, best[1][port][0][1], idle[port]) for port in PORTS}
+    return ports, min(leave) - TAP_ON
+
+
+def write_ports(path, capacitance, ports):
+    lines = [f"{capacitance[j]:.6e} {ports[port][0]} {ports[port][1]} {int(ports[port][2])}"
+             for j, port in enumerate(PORTS)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_streams(path, i_bits, q_bits):
     path.write_text("".join(f"{int(i > 0)} {int(q > 0)}\n" for i, q in zip(i_bits, q_bits)))
 
 
-def model_run(folder, build, name, parameters, samples, tap_on, streams):
+def model_run(folder, build, name, parameters, samples, tap_on, streams, ports_fir, ports_one):
     out = folder / f"{name}.out"
     args = [f"+{key}={value:.9g}" for key, value in parameters.items()]
-    args += [f"+samples={samples}", f"+tap_on={tap_on}", f"+streams={streams}", f"+out={out}"]
+    args += [f"+samples={samples}", f"+tap_on={tap_on}", f"+streams={streams}", f"+out={out}",
+             f"+ports_fir={ports_fir}", f"+ports_one={ports_one}"]
     print(f"characterise: model {name}, {samples} samples", flush=True)
     result = subprocess.run(["vvp", "-n", str(build), *args], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "tb_rnm: done" not in result.stdout:
         raise CharacteriseError(f"model run {name} failed, see {folder / (name + '.log')}")
-    data = read_model(out)
-    return data
+    return read_model(out)
 
 
 def read_model(path):
@@ -221,6 +354,15 @@ def read_model(path):
     return data
 
 
+def build_model(folder):
+    build = folder / "tb_rnm.vvp"
+    sources = [str(ROOT / "model" / name) for name in SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(build), *sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CharacteriseError(f"iverilog failed: {result.stderr.strip()[:400]}")
+    return build
+
+
 # Figures
 
 def band_noise_reduction(t, v_taps, v_one, t0, t1):
@@ -230,13 +372,21 @@ def band_noise_reduction(t, v_taps, v_one, t0, t1):
     return 10 * np.log10(one / taps)
 
 
+def one_tap(ports, total):
+    """The first port of each side as one tap of the side's whole capacitance."""
+    capacitance = np.zeros(len(PORTS))
+    capacitance[0] = total[0]
+    capacitance[TAPS] = total[1]
+    single = {port: (0, ports[port][1], ports[port][2]) for port in PORTS}
+    return capacitance, single
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 model/characterise.py")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--stim", default=str(ROOT / "build/stim"))
     args = parser.parse_args(argv)
     for name in ("dir", "header", "netlist", "vdd"):
         if getattr(args, name) in (None, ""):
@@ -250,46 +400,53 @@ def main(argv=None):
         spiceinit(folder)
         low = admittance_run(folder, args.header, args.netlist, 0, "low")
         high = admittance_run(folder, args.header, args.netlist, "{vdd}", "high")
-        t, top = share_run(folder, args.header, args.netlist)
-        share = charge_share(t, top, SHARE_STEP + 20e-12, vdd)
+        share = share_run(folder, args.header, args.netlist)
+        shares = [charge_share(share["time"], share["top_p" if j < TAPS else "top_n"], t, vdd)
+                  for j, t in enumerate(step_times().values())]
         f_low, f_carrier = AC_FREQUENCIES
-        c_array, c_par = split_capacitance(f_low, 0.5 * (low[f_low] + high[f_low]), share)
-        r_low = branch_fit(f_carrier, low[f_carrier], c_array, c_par)
-        r_high = branch_fit(f_carrier, high[f_carrier], c_array, c_par)
-        ron_unit = UNITS * 0.5 * (r_low + r_high)
-        print(f"characterise: share {share:.4f}, array {c_array * 1e12:.4f} pF, top plate "
-              f"{c_par * 1e12:.4f} pF, branch {r_low:.3f} ohm (n on) {r_high:.3f} ohm (p on)", flush=True)
+        y_low = 0.5 * (low[f_low] + high[f_low])
+        c_p, c_par = port_capacitance(f_low, y_low, shares[:TAPS])
+        c_n, _ = port_capacitance(f_low, y_low, shares[TAPS:])
+        capacitance = np.concatenate([c_p, c_n])
+        c_array = float(np.sum(c_p))
+        r_branch = 0.5 * (branch_fit(f_carrier, low[f_carrier], c_array, c_par)
+                          + branch_fit(f_carrier, high[f_carrier], c_array, c_par))
+        print("characterise: port capacitance (fF) "
+              + " ".join(f"{c * 1e15:.1f}" for c in capacitance)
+              + f", top plate {c_par * 1e15:.1f} fF, branch {r_branch:.3f} ohm", flush=True)
 
-        # Full-scale carrier on the transistors
-        t_tr, v_tr = carrier_run(folder, args.header, args.netlist)
-        t0, t1 = load_times(args.stim, "carrier")
-        pout_transistors = spectrum.pout_dbm(t_tr, v_tr, t0, t1)
-        rise_transistors = rise_time(t_tr, v_tr, TAP_ON)
+        # Decode the taps and take the full-scale carrier on the whole circuit
+        streams = decode_streams()
+        wave = decode_run(folder, args.header, args.netlist, streams)
+        ports, latency = decode(wave, streams, vdd)
+        print("characterise: port delay, inverted, sleep level "
+              + " ".join(f"{port}={d}/{i}/{int(s)}" for port, (d, i, s) in ports.items())
+              + f", tap enable latency {latency * 1e12:.0f} ps", flush=True)
+        r1 = RECORD_START + RECORD_PERIODS * timebase.PERIOD
+        pout_transistors = spectrum.pout_dbm(wave["time"], wave["vload"], RECORD_START, r1)
+        rise_transistors = rise_time(wave["time"], wave["vload"], TAP_ON, final_periods=RECORD_PERIODS)
 
-        # Build the model
-        build = folder / "tb_rnm.vvp"
-        sources = [str(ROOT / "model" / name) for name in SOURCES]
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(build), *sources],
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise CharacteriseError(f"iverilog failed: {result.stderr.strip()[:400]}")
-        parameters = {"vdd": vdd, "ron_unit": ron_unit, "c_unit": c_array / UNITS, "c_par": c_par,
-                      **NETWORK}
+        # Build the model and load its ports
+        build = build_model(folder)
+        write_ports(folder / "ports_fir.txt", capacitance, ports)
+        single_c, single = one_tap(ports, (c_array, float(np.sum(c_n))))
+        write_ports(folder / "ports_one.txt", single_c, single)
+        parameters = {"vdd": vdd, "r_branch": r_branch, "c_par": c_par, **NETWORK}
+        port_files = (folder / "ports_fir.txt", folder / "ports_one.txt")
 
         # Full-scale carrier on the model
         write_streams(folder / "carrier.txt", np.ones(CARRIER_SAMPLES), np.ones(CARRIER_SAMPLES))
         data = model_run(folder, build, "model_carrier", parameters, CARRIER_SAMPLES, CARRIER_TAP_ON,
-                         folder / "carrier.txt")
-        t_model = data[:, 0]
+                         folder / "carrier.txt", *port_files)
         m1 = CARRIER_SAMPLES * timebase.T_SAMPLE - timebase.PERIOD
-        pout_model = spectrum.pout_dbm(t_model, data[:, 1], m1 - CARRIER_PERIODS * timebase.PERIOD, m1)
-        rise_model = rise_time(t_model, data[:, 1], CARRIER_TAP_ON * timebase.T_SAMPLE)
+        pout_model = spectrum.pout_dbm(data[:, 0], data[:, 1], m1 - CARRIER_PERIODS * timebase.PERIOD, m1)
+        rise_model = latency + rise_time(data[:, 0], data[:, 1], CARRIER_TAP_ON * timebase.T_SAMPLE)
 
         # Long modulator spectrum on the model
         i_bits, q_bits = dsm.tone_streams(NR_SETTLE + NR_SAMPLES)
         write_streams(folder / "tone.txt", i_bits, q_bits)
         data = model_run(folder, build, "model_tone", parameters, NR_SETTLE + NR_SAMPLES, 0,
-                         folder / "tone.txt")
+                         folder / "tone.txt", *port_files)
         r0 = NR_SETTLE * timebase.T_SAMPLE
         r1 = (NR_SETTLE + NR_SAMPLES) * timebase.T_SAMPLE
         nr = band_noise_reduction(data[:, 0], data[:, 1], data[:, 2], r0, r1)
@@ -298,9 +455,10 @@ def main(argv=None):
         return 1
 
     figures = {
-        "ron_unit_ohm": ron_unit,
-        "c_unit_ff": c_array / UNITS * 1e15,
+        "r_branch_ohm": r_branch,
+        "c_array_ff": c_array * 1e15,
         "c_par_ff": c_par * 1e15,
+        "tap_latency_ns": latency * 1e9,
         "pout_transistors_dbm": pout_transistors,
         "pout_model_dbm": pout_model,
         "rise_transistors_ns": rise_transistors * 1e9,

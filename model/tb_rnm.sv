@@ -12,46 +12,73 @@ module tb_rnm;
   logic din_i = 1'b0;
   logic din_q = 1'b0;
 
-  real vdd, ron_unit, c_unit, c_par;
+  real vdd, r_branch, c_par;
   real l_series, c_shunt, l_load, q_inductor, r_load, f_carrier, step;
-  real v_fir, r_fir, c_fir, t_fir, load_fir;
-  real v_one, r_one, c_one, t_one, load_one;
-  real source_fir, source_one;
+  real source_fir, c_fir, load_fir;
+  real source_one, c_one, load_one;
 
   int samples, tap_on, stream_file, out_file;
   string stream_path, out_path;
 
-  // Streams through the Hann taps
+  // Streams through the taps as characterised
   jinfirpa_rnm fir (
     .clk_slot(clk_slot), .tap_en(tap_en), .din_i(din_i), .din_q(din_q), .vdd(vdd),
-    .ron_unit(ron_unit), .c_unit(c_unit), .c_par(c_par),
-    .v_array(v_fir), .r_array(r_fir), .c_array(c_fir), .c_top(t_fir)
+    .v_source(source_fir), .c_array(c_fir)
   );
 
   // The same streams through one tap of equal total capacitance
-  jinfirpa_rnm #(
-    .WEIGHTS({8'd40, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0, 8'd0}),
-    .SLEEP_HIGH(9'b000000000)
-  ) one (
+  jinfirpa_rnm one (
     .clk_slot(clk_slot), .tap_en(tap_en), .din_i(din_i), .din_q(din_q), .vdd(vdd),
-    .ron_unit(ron_unit), .c_unit(c_unit), .c_par(c_par),
-    .v_array(v_one), .r_array(r_one), .c_array(c_one), .c_top(t_one)
+    .v_source(source_one), .c_array(c_one)
   );
 
-  assign source_fir = v_fir - vdd / 2.0;
-  assign source_one = v_one - vdd / 2.0;
-
   match_network network_fir (
-    .clk_step(clk_step), .step(step), .v_source(source_fir), .r_array(r_fir), .c_array(c_fir),
-    .c_top(t_fir), .l_series(l_series), .c_shunt(c_shunt), .l_load(l_load),
+    .clk_step(clk_step), .step(step), .v_source(source_fir), .r_array(r_branch), .c_array(c_fir),
+    .c_top(c_par), .l_series(l_series), .c_shunt(c_shunt), .l_load(l_load),
     .q_inductor(q_inductor), .r_load(r_load), .f_carrier(f_carrier), .v_load(load_fir)
   );
 
   match_network network_one (
-    .clk_step(clk_step), .step(step), .v_source(source_one), .r_array(r_one), .c_array(c_one),
-    .c_top(t_one), .l_series(l_series), .c_shunt(c_shunt), .l_load(l_load),
+    .clk_step(clk_step), .step(step), .v_source(source_one), .r_array(r_branch), .c_array(c_one),
+    .c_top(c_par), .l_series(l_series), .c_shunt(c_shunt), .l_load(l_load),
     .q_inductor(q_inductor), .r_load(r_load), .f_carrier(f_carrier), .v_load(load_one)
   );
+
+  // Load one model's ports, a line each: capacitance, stream delay, inverted, level in sleep
+  task automatic load_ports(input string name);
+    string path;
+    int file, code, delay, invert, idle;
+    real c;
+
+    if (!$value$plusargs({name, "=%s"}, path)) begin
+      $display("tb_rnm: missing +%s", name);
+      $fatal(1);
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("tb_rnm: cannot open %s", path);
+      $fatal(1);
+    end
+    for (int j = 0; j < 18; j++) begin
+      code = $fscanf(file, "%f %d %d %d\n", c, delay, invert, idle);
+      if (code != 4 || c < 0.0 || delay < 0 || delay > 15) begin
+        $display("tb_rnm: %s: port %0d is missing or garbled", path, j + 1);
+        $fatal(1);
+      end
+      if (name == "ports_fir") begin
+        fir.port_c[j] = c;
+        fir.port_delay[j] = delay;
+        fir.port_invert[j] = invert[0];
+        fir.port_idle[j] = idle[0];
+      end else begin
+        one.port_c[j] = c;
+        one.port_delay[j] = delay;
+        one.port_invert[j] = invert[0];
+        one.port_idle[j] = idle[0];
+      end
+    end
+    $fclose(file);
+  endtask
 
   function automatic real real_arg(input string name);
     real value;
@@ -67,8 +94,7 @@ module tb_rnm;
 
     // Read the corner's parameters
     vdd = real_arg("vdd");
-    ron_unit = real_arg("ron_unit");
-    c_unit = real_arg("c_unit");
+    r_branch = real_arg("r_branch");
     c_par = real_arg("c_par");
     l_series = real_arg("l_series");
     c_shunt = real_arg("c_shunt");
@@ -83,6 +109,8 @@ module tb_rnm;
       $fatal(1);
     end
 
+    load_ports("ports_fir");
+    load_ports("ports_one");
     stream_file = $fopen(stream_path, "r");
     out_file = $fopen(out_path, "w");
     if (stream_file == 0 || out_file == 0) begin

@@ -36,19 +36,63 @@ def test_branch_fit_fails_on_a_negative_resistance():
         characterise.branch_fit(0.9e9, y, 1.0e-12, 0.05e-12)
 
 
-@pytest.mark.parametrize("c, c_par", [(1.0e-12, 0.05e-12), (0.5e-12, 0.2e-12)])
-def test_split_capacitance_from_admittance_and_share(c, c_par):
-    y = admittance(0.3e9, 4.0, c, c_par)
-    share = c / (c + c_par)
-    c_fit, par_fit = characterise.split_capacitance(0.3e9, y, share)
-    assert c_fit == pytest.approx(c, rel=2e-3)
+@pytest.mark.parametrize("c_port, c_par", [((25e-15, 75e-15, 125e-15), 0.05e-12),
+                                            ((125e-15, 75e-15, 25e-15), 0.2e-12)])
+def test_port_capacitance_from_admittance_and_shares(c_port, c_par):
+    total = sum(c_port) + c_par
+    y = admittance(0.3e9, 4.0, sum(c_port), c_par)
+    shares = [c / total for c in c_port]
+    ports, par_fit = characterise.port_capacitance(0.3e9, y, shares)
+    assert ports == pytest.approx(c_port, rel=2e-3)
     assert par_fit == pytest.approx(c_par, rel=2e-2)
 
 
-@pytest.mark.parametrize("share", [0.0, 1.2, -0.5])
-def test_split_capacitance_fails_outside_a_share_of_zero_to_one(share):
+@pytest.mark.parametrize("shares", [[0.5, 0.6], [0.2, -0.1], [0.0, 0.0]])
+def test_port_capacitance_fails_on_shares_that_cannot_be(shares):
     with pytest.raises(MeasureError):
-        characterise.split_capacitance(0.3e9, admittance(0.3e9, 4.0, 1e-12, 5e-14), share)
+        characterise.port_capacitance(0.3e9, admittance(0.3e9, 4.0, 1e-12, 5e-14), shares)
+
+
+def decode_candidates(seed=3, slots=60):
+    rng = np.random.default_rng(seed)
+    stream = rng.random(slots + 16) > 0.5
+    return {(delay, inverted): stream[16 - delay:16 - delay + slots] ^ bool(inverted)
+            for delay in range(16) for inverted in (0, 1)}
+
+
+@pytest.mark.parametrize("key", [(2, 0), (7, 1)])
+def test_decode_port_finds_delay_and_inversion(key):
+    candidates = decode_candidates()
+    levels = candidates[key].copy()
+    levels[5] = not levels[5]
+    (found, match) = characterise.decode_port(levels, candidates)
+    assert found == key
+    assert match == pytest.approx(59 / 60)
+
+
+def test_decode_port_fails_on_a_port_that_fits_no_delay():
+    candidates = decode_candidates()
+    levels = np.random.default_rng(11).random(60) > 0.5
+    with pytest.raises(MeasureError, match="no stream delay"):
+        characterise.decode_port(levels, candidates)
+
+
+def test_decode_port_fails_when_two_delays_fit():
+    candidates = decode_candidates()
+    candidates[(9, 0)] = candidates[(2, 0)].copy()
+    with pytest.raises(MeasureError, match="two stream delays"):
+        characterise.decode_port(candidates[(2, 0)], candidates)
+
+
+def test_port_nets_reads_the_array_instance(tmp_path):
+    path = tmp_path / "top.sp"
+    ports = " ".join(characterise.PORTS)
+    path.write_text(f"* top\nxpa {ports.replace('rfp3', 'rfn3', 1)}\n+ vdda vss outp outn pacore\n")
+    nets = characterise.port_nets(path)
+    assert nets[2] == "rfn3" and nets[0] == "rfp1" and len(nets) == 18
+    path.write_text("* top\nxpa rfp1 rfp2 vdda vss outp outn pacore\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.port_nets(path)
 
 
 @pytest.mark.parametrize("share", [0.95, 0.5])
@@ -145,13 +189,29 @@ def model_build(tmp_path_factory):
     return folder, build
 
 
+HANN = (1, 3, 5, 7, 8, 7, 5, 3, 1)
+SLEEP = (0, 0, 1, 1, 1, 0, 0, 0, 0)
+
+
+def hann_ports(folder, c_unit=25e-15):
+    """The design's ports: tap k on rfp_k and, inverted, on rfn_k, each carrying sample k - 1."""
+    capacitance = [c_unit * w for w in HANN] * 2
+    ports = {port: (j % 9, j // 9, bool(SLEEP[j % 9]) ^ (j >= 9)) for j, port in enumerate(characterise.PORTS)}
+    fir = folder / "ports_fir.txt"
+    one = folder / "ports_one.txt"
+    characterise.write_ports(fir, capacitance, ports)
+    single_c, single = characterise.one_tap(ports, (sum(capacitance[:9]), sum(capacitance[9:])))
+    characterise.write_ports(one, single_c, single)
+    return fir, one
+
+
 def run_model(model_build, name, i_bits, q_bits, tap_on, **changes):
     folder, build = model_build
     streams = folder / f"{name}.txt"
     characterise.write_streams(streams, i_bits, q_bits)
-    parameters = {"vdd": 1.2, "ron_unit": 1e-3, "c_unit": 25e-15, "c_par": 1e-18,
-                  **characterise.NETWORK, **changes}
-    return characterise.model_run(folder, build, name, parameters, len(i_bits), tap_on, streams)
+    parameters = {"vdd": 1.2, "r_branch": 1e-3, "c_par": 1e-18, **characterise.NETWORK, **changes}
+    return characterise.model_run(folder, build, name, parameters, len(i_bits), tap_on, streams,
+                                  *hann_ports(folder))
 
 
 def test_model_carrier_matches_the_network_transfer(model_build):
@@ -170,7 +230,7 @@ def test_model_carrier_matches_the_network_transfer(model_build):
 
 def test_model_loses_power_to_driver_resistance(model_build):
     ideal = run_model(model_build, "ron_low", np.ones(128), np.ones(128), 8)
-    lossy = run_model(model_build, "ron_high", np.ones(128), np.ones(128), 8, ron_unit=400.0)
+    lossy = run_model(model_build, "ron_high", np.ones(128), np.ones(128), 8, r_branch=10.0)
     t = ideal[:, 0]
     t1 = 128 * timebase.T_SAMPLE - timebase.PERIOD
     t0 = t1 - 32 * timebase.PERIOD
@@ -182,3 +242,23 @@ def test_model_loses_power_to_driver_resistance(model_build):
 def test_model_sleep_pattern_drives_no_carrier(model_build):
     data = run_model(model_build, "sleep", np.ones(64), np.ones(64), 64)
     assert np.max(np.abs(data[:, 1])) < 1e-9
+
+
+def test_model_puts_the_tone_above_the_carrier(model_build):
+    """I = A cos and Q = A sin give the upper sideband, as the tone bench's record does."""
+    i_bits, q_bits = characterise.dsm.tone_streams(1024 + 512)
+    data = run_model(model_build, "tone", i_bits, q_bits, 0)
+    t0 = 512 * timebase.T_SAMPLE
+    t1 = t0 + 1024 * timebase.T_SAMPLE
+    a = characterise.spectrum.amplitudes(data[:, 0], data[:, 1], t0, t1, 32)
+    _, tone, image = characterise.spectrum.tone_bins(t0, t1)
+    assert 20 * np.log10(abs(a[tone]) / abs(a[image])) > 30
+
+
+def test_model_taps_remove_band_noise_of_one_tap(model_build):
+    i_bits, q_bits = characterise.dsm.tone_streams(1024 + 4096)
+    data = run_model(model_build, "noise", i_bits, q_bits, 0)
+    t0 = 1024 * timebase.T_SAMPLE
+    t1 = t0 + 4096 * timebase.T_SAMPLE
+    nr = characterise.band_noise_reduction(data[:, 0], data[:, 1], data[:, 2], t0, t1)
+    assert 18 < nr < 30

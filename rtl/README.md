@@ -39,6 +39,10 @@ output is low.
 | TAP_OFF | 1 | 1 | 0 | 0 | PRECHARGE_ON |
 | PRECHARGE_ON | 1 | 1 | 1 | 0 | SLEEP |
 
+The fill lasts one cycle, so clk_en leads tap_en by three cycles (6.67 ns). The nine flip-flops of
+each delay line need 5 ns at 1.8 GS/s, and the clock buffer starts the flip-flop clocks up to
+about 0.9 ns after clk_en at ss_cold. The precharge is released in the last of the three cycles.
+
 A burst that ends before the fill has finished takes the same order back to sleep. In CLOCK_ON and
 FILL the taps are still off and the precharge still on, so clk_en simply falls. A shutdown always
 runs through to SLEEP. If en rises again during TAP_OFF or PRECHARGE_ON, the next burst starts from
@@ -120,3 +124,19 @@ en falls. It prints each figure, prints `failures = N` last and exits with statu
 | sleep_at_end | 1 |
 
 The times include 50 ps of d_cosim delay, the 50 ps output edge and the 1 kohm into 50 fF load.
+
+## Verification
+
+| Check | Command | What it covers |
+|---|---|---|
+| Testbench | `bash tb/logic.sh` | tb/seq_tb.sv in Icarus with a 16-cycle reset hold: the burst and shutdown order on every edge, clk_en leading tap_en by three cycles, the six-edge rule from every state, reset release with en high, and en toggled in every state and at random (4000 cycles, fixed seed). Prints `failures = N` |
+| Reset test | `bash tb/reset.sh` | tb/seq_reset_tb.sv in Icarus: inputs and clock start unknown, then reset; counts unknown bits in the outputs, the state, both counters and both synchronisers. Prints `unknown_outputs = N` |
+| Flow | `bash flow/run.sh` | The kit's stock OpenROAD flow on sg13g2_stdcell at 450 MHz, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate on the routed design. Prints the worst setup and hold slack, the routed design's violations and the cell area |
+| Smoke deck | `make smoke` | The d_cosim library in ngspice, below |
+
+The sign-off runs the three commands as the benches logic, reset and flow, and the planted fault
+tests/faults/tap_before_release.patch, which raises tap_en in the cycle that releases the
+precharge, must make the testbench fail. The flow's constraints are in flow/seq.sdc. en and rst_n
+are bounded to 1 ns into their first synchroniser stage and have no hold check, and the outputs
+must settle within 1.1 ns of the clock, half a cycle, because the clock buffer samples clk_en on a
+900 MHz phase. Both Liberty corners are timed with the flow's nominal wire parasitics.
