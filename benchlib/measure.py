@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import network, spectrum, timing
-from .wave import MeasureError, read_wave
+from .wave import MeasureError, print_figures, read_wave
 
 GATE_MARGIN = 0.3
 TONE_COLUMNS = ("vload", "i_data", "q_data", "p0", "p1", "p2", "p3")
@@ -124,12 +124,7 @@ def main(argv=None):
     except (MeasureError, ValueError) as error:
         print(f"benchlib.measure {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"benchlib.measure {args.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.4f}")
-    return 0
+    return print_figures(figures, f"benchlib.measure {args.bench}")
 
 
 if __name__ == "__main__":

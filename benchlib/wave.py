@@ -1,6 +1,7 @@
 """ngspice wrdata reader"""
 
 import argparse
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,17 @@ import numpy as np
 
 class MeasureError(ValueError):
     pass
+
+
+def print_figures(figures, prog):
+    """Print each figure as the sign-off reads it; returns 1, and prints none, if any is not finite."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{prog}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
 
 
 def read_wave(path, columns):

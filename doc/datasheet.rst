@@ -14,19 +14,34 @@ Every device is sg13_lv. The IP runs from 1.08 to 1.32 V over -40 to 85 C.
 Ports
 -----
 
+The IP comes in two parts. The analog part is the subcircuit jinfirpa (cells/jinfirpa.sp and its
+leaves), of which pacore is drawn. The sequencer is synthesisable SystemVerilog (rtl/seq.sv) that
+you build with your own logic on sg13g2_stdcell and connect to the analog part's four enables.
+
 ============== ========= ================================================ =====================
-Port           Direction Function                                         Allowed voltage
+Analog part    Direction Function                                         Allowed voltage
 ============== ========= ================================================ =====================
 din_i, din_q   input     One-bit I and Q streams, 1.8 GS/s each           vss to vddd
 ph0 to ph3     input     25 % quadrature phases at 900 MHz                vss to vddd
-clk450         input     Sequencer clock, 450 MHz, from the same time base vss to vddd
-rst_n          input     Sequencer reset, active low, asynchronous        vss to vddd
-en             input     Burst enable, asynchronous                       vss to vddd
+div_en         input     From seq: powers the precharge's divider         vss to vddd
+clk_en         input     From seq: gates the phase clocks                 vss to vddd
+pre_en         input     From seq: ties the outputs to mid-rail           vss to vddd
+tap_en         input     From seq: lets the taps drive the array          vss to vddd
 vdda           supply    Drivers and array                                1.08 to 1.32 V
-vddd           supply    Clock buffer, tap slices, precharge, sequencer   equal to vdda
+vddd           supply    Clock buffer, tap slices and precharge           equal to vdda
 vss            ground    Common ground                                    0 V
 outp, outn     output    Top plates of the array, to the matching network -1.4 to +2.7 V
 ============== ========= ================================================ =====================
+
+============== ========= ================================================
+Sequencer      Direction Function
+============== ========= ================================================
+clk450         input     450 MHz clock from the same time base as the phases
+rst_n          input     Reset, active low, asynchronous
+en             input     Burst enable, asynchronous
+div_en, clk_en output    To the analog part, each straight from a flip-flop
+pre_en, tap_en output    To the analog part, each straight from a flip-flop
+============== ========= ================================================
 
 The outputs swing beyond both rails in operation, because the array's capacitance is resonated by
 your network. Only capacitors and rhigh resistors touch them inside the IP. Their pads' protection
@@ -58,7 +73,59 @@ The benches use a lumped network with inductors of Q 15: 30.3 nH in series with 
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from the CI run on a fresh clone of commit CICOMMIT (`bash .ci/run`). The
+Source column says whether it comes from the extracted pacore with the other blocks as schematics,
+from the model, from the sequencer's RTL or from its routed netlist.
+
+===================================================== =============== ============ ======= ====== ====== ========= =======
+Figure                                                Limit           tt           ss_cold ss_hot ff_hot Source    Bench
+===================================================== =============== ============ ======= ====== ====== ========= =======
+Output power, full-scale carrier (dBm)                at least -2     5.53         4.52    4.46   6.21   extracted carrier
+Output power, 8 mismatch samples (dBm)                at least -2     5.52 to 5.53                       extracted carrier
+Output power of a 0.7 tone (dBm)                                      -0.90        -2.28   -2.42  -0.09  extracted tone
+Supply power, full-scale carrier (mW)                 at most 26 (tt) 17.0         13.2    13.2   21.8   extracted carrier
+Image rejection (dBc)                                 at least 30     40.4         36.4    36.0   43.2   extracted tone
+Image rejection, 8 mismatch samples (dBc)             at least 30     34.9 to 48.3                       extracted tone
+Noise 250-450 MHz below one tap, one tone period (dB) at least 20     22.5         21.8    21.9   23.1   extracted tone
+Noise 250-450 MHz below one tap, 2^15 samples (dB)    at least 20     22.8         22.5    22.5   23.2   model     model
+Model fundamental minus transistors' (dB)             -0.5 to 0.5     0.18         0.17    0.17   0.15   model     model
+Wake-up, en to within 1 dB (ns)                       at most 30      15.8         16.1    16.1   15.6   extracted wake
+Rise to 63 % after tap enable, transistors (ns)                       1.46         1.85    1.85   1.29   extracted model
+Rise to 63 % after tap enable, model (ns)                             1.24         1.56    1.34   1.12   model     model
+Sleep current, clocks stopped (uA)                    at most 20                                  8.57   extracted sleep
+Lowest output, outp and outn (V)                                      -1.17        -1.01   -1.00  -1.29  extracted carrier
+Highest output, outp and outn (V)                                     2.34         2.05    2.03   2.57   extracted carrier
+Precharge gate side to the nearest rail (V)           at least 0.3    0.58         0.53    0.53   0.63   extracted carrier
+Set-up margin of the data to their phases (ps)                        149          68      83     196    extracted tone
+Hold margin after the phases (ps)                                     57           131     104    41     extracted tone
+Sequencer testbench failures                          0               0                                  logic     logic
+Sequencer outputs unknown after reset                 0               0                                  logic     reset
+Sequencer worst setup slack, slow and fast (ns)       at least 0      0.347                              routed    flow
+Sequencer worst hold slack, slow and fast (ns)        at least 0      0.068                              routed    flow
+Sequencer routed violations                           0               0                                  routed    flow
+===================================================== =============== ============ ======= ====== ====== ========= =======
+
+Two more figures come from the block benches in benches/blocks, on schematics: a one-second burst
+ends 0.0002 mV (ss_cold) and 0.013 mV (ff_hot) off mid-rail, and the precharge settles from a rail
+to 10 mV from mid-rail in 4.39 us at ss_cold (benches/blocks/README.md). The model's parameters at
+each corner are in the model bench's log:
+
+================================================ ======= ======= ======= =======
+Model parameter (model bench)                    tt      ss_cold ss_hot  ff_hot
+================================================ ======= ======= ======= =======
+Series resistance of a side's drivers (ohm)      3.98    4.92    5.69    3.49
+Array capacitance of a side (fF)                 1000    1089    1088    904
+Top-plate parasitic (fF)                         47.9    54.3    55.9    47.8
+Tap enable to the first port edge (ns)           0.39    0.72    0.50    0.28
+================================================ ======= ======= ======= =======
+
+The wake-up figure counts from en rising 20 ps after a clk450 edge, which the synchroniser misses,
+so it is the slowest case. The project's goal of 15 ns is not met, and doc/wake_up.rst records
+what was tried. The noise figures are not power spectral densities. The tone bench compares
+spectra of one tone period (71.1 ns) and refers them to the array through the network model, and
+the model compares 2^15 samples at the load, where the network weights the band, so the 26 dB
+stretch row is out of reach with these taps (design review C-20). Image rejection misses the
+project's own targets of 40 dBc at every corner and 36 dBc in 30 samples (doc/mismatch.rst).
 
 Sources: "extracted" is the whole circuit with pacore extracted from its layout (capacitance only)
 and the other blocks as schematics with junction areas and estimated wire loads. "model" is the
@@ -89,13 +156,19 @@ through one tap of 40 units, against which the noise between the dotted lines is
 Area
 ----
 
-=================================== ============== =========================================
+=================================== ============== ===============================================
 Block                               Area           Source
-=================================== ============== =========================================
-pacore (drivers, array, decoupling) 69,570 um2     drawn, 334.15 by 208.2 um
-seq                                 SEQ_AREA       routed by the OpenROAD flow
-clkbuf, tap slices, precharge       REST_AREA      estimated, not drawn
-=================================== ============== =========================================
+=================================== ============== ===============================================
+pacore (drivers, array, decoupling) 69,570 um2     drawn, 334.15 by 208.2 um (signoff/pacore.toml)
+seq                                 2,549 um2      routed cell area, on a die of 15,252 um2 (flow)
+clkbuf, 9 tap slices, precharge     9,300 um2      estimated, not drawn
+vddd decoupling, 30 pF              20,800 um2     estimated, not drawn
+=================================== ============== ===============================================
+
+The estimate comes from `python3 doc/area_estimate.py`, which sums each MOS finger's length plus
+0.6 um by its width plus 0.6 um from the schematics, allows three times as much again for wiring,
+and adds each capacitor's and resistor's body with 1 um around it. The IP comes to about
+102,000 um2 with the sequencer's cells and 115,000 um2 with its routed die.
 
 Integration
 -----------

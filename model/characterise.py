@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benchlib import dsm, slots, spectrum, stimulus, timebase  # noqa: E402
-from benchlib.wave import MeasureError, read_wave  # noqa: E402
+from benchlib.wave import MeasureError, print_figures, read_wave  # noqa: E402
 
 TAPS = 9
 PORTS = [f"rfp{k}" for k in range(1, TAPS + 1)] + [f"rfn{k}" for k in range(1, TAPS + 1)]
@@ -331,7 +331,7 @@ def model_run(folder, build, name, parameters, samples, tap_on, streams, ports_f
     args += [f"+samples={samples}", f"+tap_on={tap_on}", f"+streams={streams}", f"+out={out}",
              f"+ports_fir={ports_fir}", f"+ports_one={ports_one}"]
     print(f"characterise: model {name}, {samples} samples", flush=True)
-    result = subprocess.run(["vvp", "-n", str(build), *args], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run([*build, *args], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "tb_rnm: done" not in result.stdout:
         raise CharacteriseError(f"model run {name} failed, see {folder / (name + '.log')}")
@@ -354,13 +354,24 @@ def read_model(path):
     return data
 
 
-def build_model(folder):
-    build = folder / "tb_rnm.vvp"
+def build_model(folder, simulator="verilator"):
+    """Command that runs the model's bench, built in Verilator (for the long runs) or Icarus."""
     sources = [str(ROOT / "model" / name) for name in SOURCES]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(build), *sources], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise CharacteriseError(f"iverilog failed: {result.stderr.strip()[:400]}")
-    return build
+    if simulator == "verilator":
+        objects = folder / "tb_rnm_obj"
+        command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "tb_rnm",
+                   "-Mdir", str(objects), *sources]
+        run = [str(objects / "Vtb_rnm")]
+    else:
+        build = folder / "tb_rnm.vvp"
+        command = ["iverilog", "-g2012", "-o", str(build), *sources]
+        run = ["vvp", "-n", str(build)]
+    print(f"characterise: building the model in {simulator}", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"build_{simulator}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not Path(run[-1]).is_file():
+        raise CharacteriseError(f"{simulator} failed, see {folder / f'build_{simulator}.log'}")
+    return run
 
 
 # Figures
@@ -466,12 +477,7 @@ def main(argv=None):
         "nr_db": nr,
         "dfund_db": pout_model - pout_transistors,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"characterise: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.4f}")
-    return 0
+    return print_figures(figures, "characterise")
 
 
 if __name__ == "__main__":

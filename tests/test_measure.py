@@ -200,3 +200,13 @@ def test_wake_command_on_a_known_envelope(tmp_path, stim):
     assert result.returncode == 0
     expected = 10 + 2 * np.log(1 / (1 - 10 ** (-1 / 20))) + timebase.PERIOD * 1e9 / 2
     assert figures(result.stdout)["t_wake_ns"] == pytest.approx(expected, abs=0.15)
+
+
+def test_print_figures_prints_none_when_one_is_not_finite(capsys):
+    from benchlib.wave import print_figures
+    assert print_figures({"a_db": 1.23456, "b_db": -2.0}, "check") == 0
+    assert capsys.readouterr().out == "a_db = 1.2346\nb_db = -2.0000\n"
+    assert print_figures({"a_db": 1.0, "b_db": float("nan")}, "check") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "check: b_db is not finite" in captured.err

@@ -2,7 +2,6 @@
 
 import importlib.util
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -183,10 +182,7 @@ def model_build(tmp_path_factory):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
     folder = tmp_path_factory.mktemp("rnm")
-    build = folder / "tb_rnm.vvp"
-    sources = [str(ROOT / "model" / name) for name in characterise.SOURCES]
-    subprocess.run(["iverilog", "-g2012", "-o", str(build), *sources], check=True)
-    return folder, build
+    return folder, characterise.build_model(folder, "icarus")
 
 
 HANN = (1, 3, 5, 7, 8, 7, 5, 3, 1)
@@ -262,3 +258,13 @@ def test_model_taps_remove_band_noise_of_one_tap(model_build):
     t1 = t0 + 4096 * timebase.T_SAMPLE
     nr = characterise.band_noise_reduction(data[:, 0], data[:, 1], data[:, 2], t0, t1)
     assert 18 < nr < 30
+
+
+def test_model_runs_alike_in_verilator_and_icarus(model_build, tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    i_bits, q_bits = characterise.dsm.tone_streams(256)
+    icarus = run_model(model_build, "alike", i_bits, q_bits, 16)
+    verilator = run_model((tmp_path, characterise.build_model(tmp_path, "verilator")), "alike", i_bits, q_bits, 16)
+    assert verilator.shape == icarus.shape
+    assert np.max(np.abs(verilator - icarus)) < 1e-6

@@ -129,8 +129,8 @@ The times include 50 ps of d_cosim delay, the 50 ps output edge and the 1 kohm i
 
 | Check | Command | What it covers |
 |---|---|---|
-| Testbench | `bash tb/logic.sh` | tb/seq_tb.sv in Icarus with a 16-cycle reset hold: the burst and shutdown order on every edge, clk_en leading tap_en by three cycles, the six-edge rule from every state, reset release with en high, and en toggled in every state and at random (4000 cycles, fixed seed). Prints `failures = N` |
-| Reset test | `bash tb/reset.sh` | tb/seq_reset_tb.sv in Icarus: inputs and clock start unknown, then reset; counts unknown bits in the outputs, the state, both counters and both synchronisers. Prints `unknown_outputs = N` |
+| Testbench | `bash tb/icarus.sh seq_tb failures` | tb/seq_tb.sv in Icarus with a 16-cycle reset hold: the burst and shutdown order on every edge, clk_en leading tap_en by three cycles, the six-edge rule from every state, reset release with en high, and en toggled in every state and at random (4000 cycles, fixed seed). Prints `failures = N` |
+| Reset test | `bash tb/icarus.sh seq_reset_tb unknown_outputs` | tb/seq_reset_tb.sv in Icarus: inputs and clock start unknown, then reset; counts unknown bits in the outputs, the state, both counters and both synchronisers. Prints `unknown_outputs = N` |
 | Flow | `bash flow/run.sh` | The kit's stock OpenROAD flow on sg13g2_stdcell at 450 MHz, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate on the routed design. Prints the worst setup and hold slack, the routed design's violations and the cell area |
 | Smoke deck | `make smoke` | The d_cosim library in ngspice, below |
 
