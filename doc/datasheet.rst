@@ -73,7 +73,7 @@ The benches use a lumped network with inductors of Q 15: 30.3 nH in series with 
 Results
 -------
 
-Every figure below comes from the CI run on a fresh clone of commit CICOMMIT (`bash .ci/run`). The
+Every figure below comes from the CI run on a fresh clone of commit 6fe8636 (`bash .ci/run`). The
 Source column says whether it comes from the extracted pacore with the other blocks as schematics,
 from the model, from the sequencer's RTL or from its routed netlist.
 
@@ -140,6 +140,9 @@ tone of amplitude A sits 20 log10(A / sqrt 2) below it, 6.1 dB at the benches' A
 
 Curves
 ------
+
+The curves come from the run folders of the CI run of 6fe8636, drawn by `make plots` (doc/plots.py),
+and the layout picture from build/layout/pacore.gds by `make layout-plot`.
 
 .. image:: tone_spectrum.png
 

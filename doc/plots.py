@@ -60,7 +60,7 @@ def tone_spectrum(tone_dir, model_dir, stim, out, label):
               color="tab:blue", lw=1, label="model, Hann taps")
     near = np.abs(f - timebase.F_CARRIER) < SPAN
     axes.plot((f[near] - timebase.F_CARRIER) / 1e6, relative_db(a[near], abs(a[tone])), "o",
-              color="tab:red", ms=3, label=f"transistors, {label}")
+              color="tab:red", ms=3, label=f"transistors at {Path(tone_dir).name}, {label}")
     for edge in (-450, -250, 250, 450):
         axes.axvline(edge, color="0.5", lw=0.5, ls=":")
     axes.set_xlabel("offset from 900 MHz (MHz)")
@@ -87,7 +87,7 @@ def wake_envelope(wake_dir, stim, out, label):
     axes.set_xlabel("time from en rising (ns)")
     axes.set_ylabel("fundamental (dBm)")
     axes.set_ylim(power[-1] - 30, power[-1] + 3)
-    axes.set_title(f"Wake-up, {label}", fontsize=9)
+    axes.set_title(f"Wake-up at {Path(wake_dir).name}, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

@@ -23,15 +23,15 @@ Attempts
 Sequence                                en to tap_en          Wake-up (wake bench, extracted pacore)
 ======================================= ===================== =========================================
 Fill 3 cycles, clk_en to tap_en 5       8 cycles, 17.8 ns     20.2 to 20.6 ns (CI run of 652a055)
-Fill 1 cycle, clk_en to tap_en 3        6 cycles, 13.3 ns     16.1 ns at ss_cold (hand run, below)
+Fill 1 cycle, clk_en to tap_en 3        6 cycles, 13.3 ns     15.6 to 16.1 ns (CI run of 6fe8636)
 ======================================= ===================== =========================================
 
 The fill now lasts one cycle, so clk_en leads tap_en by three cycles (6.67 ns). The slowest case
 for the delay lines is ss_cold, where the first flip-flop clock comes at most about 0.9 ns after
 clk_en and the ninth flip-flop holds valid data about 5.3 ns after clk_en, which leaves about
-1.3 ns before tap_en. The figure of 16.1 ns comes from `signoff sim signoff/jinfirpa.toml wake
---corner ss_cold` on the tree with the one-cycle fill, measured by `python3 -m benchlib.measure wake`
-in its run folder. The datasheet gives the CI figures at every corner.
+1.3 ns before tap_en. The CI run gave 15.8, 16.1, 16.1 and 15.6 ns at tt, ss_cold, ss_hot and ff_hot, and a
+hand run of the wake bench at ss_cold (`signoff sim signoff/jinfirpa.toml wake --corner ss_cold`)
+had given the same 16.1 ns before.
 
 Two more changes were worked through and not built:
 

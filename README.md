@@ -27,6 +27,28 @@ Re{(I + jQ) exp(j wc t)}, and a baseband tone above DC appears above the carrier
 The datasheet, doc/datasheet.rst, is the user guide: ports and their voltage ranges, operating
 rules, results with the source and run of every figure, the main curves, area and integration.
 
+## Status
+
+The CI run on a fresh clone of commit 6fe8636 ended its sign-off with SIGNOFF PASS for both
+configurations, signoff/jinfirpa.toml and signoff/pacore.toml, and signoff/pending holds no open
+item. That run's .ci/run then stopped with exit status 1 where it printed the empty pending list,
+which the next commit mended. The worst corner of each binding row in that run:
+
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Output power, full-scale carrier | at least -2 dBm | 4.46 dBm | ss_hot | extracted pacore, rest schematic |
+| Supply power at full scale | at most 26 mW | 17.0 mW | tt | extracted pacore, rest schematic |
+| Wake-up | at most 30 ns | 16.1 ns | ss_cold | extracted pacore, rest schematic |
+| Sleep current | at most 20 uA | 8.57 uA | ff_hot | extracted pacore, rest schematic |
+| Image rejection, 8 mismatch samples | at least 30 dBc | 34.9 dBc | tt, sample 1 | extracted pacore, rest schematic |
+| Noise 250 to 450 MHz below one tap | at least 20 dB | 22.5 dB | ss_cold | model |
+| Model fundamental minus transistors' | within 0.5 dB | 0.18 dB | tt | model against extracted |
+
+The stretch rows give +5.53 dBm at tt (at least +2, met) and 22.5 dB of noise reduction (26 dB
+wanted, missed; design review C-20). The project's own goals that are not met are a wake-up of
+15 ns (doc/wake_up.rst), image rejection of 40 dBc at every corner and 36 dBc in 30 samples
+(doc/mismatch.rst), and a CI time of 30 to 40 minutes (below).
+
 ## Verification
 
 `make test` runs the unit tests, draws pacore, and runs `signoff run` on signoff/jinfirpa.toml (every
@@ -75,6 +97,25 @@ same streams through one tap of the whole capacitance over that through the deco
 over its own tone, in a spectrum of 2^15 samples of the 0.7 tone at the load. It also prints its
 rise to 63 % of the final fundamental after tap enable beside the transistors' (rise_model_ns and
 rise_transistors_ns). It does not run the sequencer.
+
+## CPU time
+
+Each simulation is one ngspice thread. In the CI run of 6fe8636, on eight cores with the machine to
+itself, a run on the extracted pacore took about 4 minutes for the carrier, 10 to 12 for the tone,
+22 to 25 for wake-up and 26 for sleep, and the model bench 6 minutes a corner (its whole-circuit
+run about 5, the model in Verilator under a minute). The flow took 2 minutes and the sequencer's
+tests seconds. The whole .ci/run took 62 minutes: 46 for the sign-off's rows, 12 for the three
+planted faults of signoff/jinfirpa.toml (the model's fault reruns the model bench at four corners),
+and the rest for the unit tests, the layout and pacore's own sign-off. The aim of 30 to 40 minutes
+is not reached. The sign-off starts the runs in the order of the locked rows, so the wake and sleep
+runs start 4 to 8 minutes in and the model benches after the last tone runs, 36 minutes in. No
+record was shortened to save time.
+
+A profile of the wake run at tt on the schematic core shows where its time goes: the first 450 ns
+(reset and the running clk450) took 174 s, the 930 ns of sleep with every clock stopped 46 s, and
+the last 70 ns, in which the clocks restart and the burst begins, about 910 s. A smaller largest
+step (20, 50 or 100 ps in place of 500 ps) made the sleep stretch cost more than it saved, so the
+deck keeps 500 ps.
 
 ## Use
 
