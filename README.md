@@ -31,8 +31,10 @@ rules, results with the source and run of every figure, the main curves, area an
 
 The CI run on a fresh clone of commit 6fe8636 ended its sign-off with SIGNOFF PASS for both
 configurations, signoff/jinfirpa.toml and signoff/pacore.toml, and signoff/pending holds no open
-item. That run's .ci/run then stopped with exit status 1 where it printed the empty pending list,
-which the next commit mended. The worst corner of each binding row in that run:
+item. That run's .ci/run then stopped with exit status 1 where it printed the empty pending list.
+Commit 694c572 mended the script, and .ci/run on a fresh clone of it with an empty HOME passed in
+63 minutes, with the same table and both verdicts SIGNOFF PASS. The worst corner of each binding
+row:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
