@@ -65,7 +65,7 @@ loads.
 | tone | Whole circuit, 0.7 DSM tone at 14.06 MHz, one tone period after settling | image, function, function_typ |
 | wake | Whole circuit with the sequencer in d_cosim, 1.4 us of sleep, then en | wake |
 | sleep | Whole circuit, clocks stopped, 20 us | sleep_current |
-| model | Characterises the real-number model on the extracted pacore and a whole-circuit run, then runs it in Icarus | noise, noise_stretch, agreement |
+| model | Characterises the real-number model on the extracted pacore and a whole-circuit run, then runs it in Verilator | noise, noise_stretch, agreement |
 | logic, reset | The sequencer's testbench and reset test in Icarus (rtl/README.md) | logic_bench, logic_reset |
 | flow | The sequencer through the kit's stock OpenROAD flow | logic_setup_slack, logic_hold_slack, logic_violations |
 
@@ -77,7 +77,8 @@ has a fourth, a column of top plates left off the output bus, which LVS must cat
 ## Real-number model
 
 model/ holds the model of the IP (jinfirpa_rnm.sv), the benches' matching network (match_network.sv)
-and the bench that runs them (tb_rnm.sv), in Icarus. Each side of the array is one branch: the
+and the bench that runs them (tb_rnm.sv), in Verilator for the model bench and in Icarus for the
+unit tests. Each side of the array is one branch: the
 capacitance-weighted mean of its ports' bottom-plate levels drives the series resistance of the
 drivers and the array's capacitance into the top plate, which carries a parasitic capacitance to
 ground. This holds exactly because every unit's driver resistance times its capacitance is the
