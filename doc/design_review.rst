@@ -203,9 +203,9 @@ test that covers each case.
        on every tap line. The noise at ss_hot rose to 21.9 dB.
      - tone bench on the extracted pacore, rows function_typ and function
    * - C-15
-     - The one-cycle fill brings the wake-up to 16.1 ns at ss_cold (six clk450 cycles from en to
-       tap_en at the worst phase of en, then about 2.7 ns to settle), so the goal of 15 ns is not
-       met.
+     - The one-cycle fill brings the wake-up to 16.1 ns at ss_cold (wake bench, extracted pacore
+       and the rest schematic, CI run of 6fe8636): six clk450 cycles from en to tap_en at the
+       worst phase of en, then about 2.7 ns to settle, so the goal of 15 ns is not met.
      - serious (goal only; the 30 ns limit keeps 14 ns of margin)
      - The fill was cut from three cycles to one, the most that the delay lines allow. A
        one-flop synchroniser was not taken (doc/wake_up.rst).
@@ -247,6 +247,6 @@ test that covers each case.
        Ideal taps give 24.5 dB at the load, so the 26 dB stretch row is out of reach with these
        taps and this network (25.97 dB for the best Hann rounding with an ideal modulator).
      - minor (stretch row)
-     - None. The model measures at the load and gives about 22.8 dB at tt. The stretch row is
-       printed as missed.
+     - None. The model measures at the load and gives 22.8 dB at tt (model bench, CI run of
+       6fe8636). The stretch row is printed as missed.
      - model bench, row noise_stretch

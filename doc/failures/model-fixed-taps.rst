@@ -3,7 +3,9 @@ A model that could not see the tap wiring
 
 The first real-number model had the design's weights 1 3 5 7 8 7 5 3 1 written into it and took
 only the drivers' resistance and the array's capacitance from the extracted pacore. At tt it gave
-22.8 dB of noise reduction and a fundamental 0.18 dB above the transistors'.
+22.8 dB of noise reduction and a fundamental 0.18 dB above the transistors' (model against the
+extracted pacore with the rest schematic, `signoff sim signoff/jinfirpa.toml model --corner tt`
+by hand on that first version).
 
 Cause: its only comparison with the transistors was the full-scale carrier, in which every
 flip-flop holds the same bit, so the taps' weights, order and delays have no effect on it. A slip
