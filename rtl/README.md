@@ -40,8 +40,10 @@ output is low.
 | PRECHARGE_ON | 1 | 1 | 1 | 0 | SLEEP |
 
 The fill lasts one cycle, so clk_en leads tap_en by three cycles (6.67 ns). The nine flip-flops of
-each delay line need 5 ns at 1.8 GS/s, and the clock buffer starts the flip-flop clocks up to
-about 0.9 ns after clk_en at ss_cold. The precharge is released in the last of the three cycles.
+each delay line need 5 ns at 1.8 GS/s, and the clock buffer starts the flip-flop clocks 1.3 to
+2.0 ns after clk_en at ss_cold, by clk_en's phase against the phases; the ninth flip-flops then
+hold valid data 0.27 to 0.72 ns before tap_en (chain block deck, schematic, figures and runs in
+the wake-up document, "Attempts"). The precharge is released in the last of the three cycles.
 
 A burst that ends before the fill has finished takes the same order back to sleep. In CLOCK_ON and
 FILL the taps are still off and the precharge still on, so clk_en simply falls. A shutdown always
