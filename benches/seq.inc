@@ -1,4 +1,4 @@
-* sequencer in d_cosim, 32-cycle reset hold, outputs through the standard cells' 1 kohm
+* sequencer in d_cosim, 8-cycle reset hold, outputs through the standard cells' 1 kohm
 aseqin [rst_n_s en_s clk450_s] [seq_rst_n seq_en seq_clk] seqadc
 aseq [seq_rst_n seq_en seq_clk] [seq_div seq_clk_en seq_pre seq_tap] seqlogic
 aseqout [seq_div seq_clk_en seq_pre seq_tap] [div_d clk_en_d pre_d tap_d] seqdac

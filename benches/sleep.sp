@@ -11,7 +11,9 @@ jinfirpa sleep from a burst
 
 .save v(outp) v(outn) i(vsupa) i(vsupd) v(clk_en) v(pre_en) v(ph0) v(xdut.p0) v(xdut.p1) v(xdut.p2)
 + v(xdut.p3) v(xdut.clk_i) v(xdut.clk_q)
-.tran 10p {t_stop_sleep} 0 10n
+* Every clock edge of the burst is a breakpoint, so the largest step only sets the pace of the
+* sleep before en and of the 20 us hold, where nothing switches.
+.tran 10p {t_stop_sleep} 0 200n
 
 * state reached after the clocks froze with ph0 high
 .meas tran ph0_frozen_v find v(ph0) at={t_rec0_sleep}
@@ -33,6 +35,9 @@ jinfirpa sleep from a burst
 
 .control
 set num_threads=1
+* The sequencer's bridges would cut ngspice's truncation tolerance to 1 for the whole circuit, which
+* triples the burst's time steps. Keep 7, as in the carrier and tone benches.
+set xtrtol=7
 run
 quit
 .endc

@@ -129,16 +129,17 @@ def bench_points(kind, window, sample_delay, streams=None):
         t_on = timebase.clock_on(timebase.WAKE_EN)
         for k in range(4):
             sources[f"ph{k}_s"] = phase_points(k, t_end, t_on)
-        sources["clk450_s"] = clk450_points(t_end, ((0.0, timebase.CLOCK_SLEEP_AFTER), (t_on, np.inf)))
+        awake = (timebase.WAKE_RESET_RELEASE, timebase.clock_sleep(timebase.WAKE_RESET_RELEASE))
+        sources["clk450_s"] = clk450_points(t_end, (awake, (t_on, np.inf)))
         sources["rst_n_s"] = step_points(timebase.WAKE_RESET_RELEASE, t_end)
         sources["en_s"] = step_points(timebase.WAKE_EN, t_end)
     else:
         t_on = timebase.clock_on(timebase.SLEEP_EN)
         t_freeze = timebase.sleep_freeze()
-        awake = timebase.SLEEP_RESET_RELEASE + timebase.CLOCK_SLEEP_AFTER
+        awake = (timebase.SLEEP_RESET_RELEASE, timebase.clock_sleep(timebase.SLEEP_RESET_RELEASE))
         for k in range(4):
             sources[f"ph{k}_s"] = frozen(phase_points(k, t_end, t_on), t_freeze, t_end)
-        sources["clk450_s"] = frozen(clk450_points(t_end, ((0.0, awake), (t_on, np.inf))), t_freeze, t_end)
+        sources["clk450_s"] = frozen(clk450_points(t_end, (awake, (t_on, np.inf))), t_freeze, t_end)
         sources["rst_n_s"] = step_points(timebase.SLEEP_RESET_RELEASE, t_end)
         sources["en_s"] = window_points(timebase.SLEEP_EN, timebase.sleep_en_off(), t_end)
 

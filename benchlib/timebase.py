@@ -29,13 +29,16 @@ SETTLE_PERIODS = 11
 CARRIER_RECORD_PERIODS = 16
 TONE_RECORD_PERIODS = 1
 
-# Wake and sleep benches start in reset and run the sequencer built with a 32-cycle reset hold,
-# because every clk450 edge costs a whole-circuit time step. clk450 stops once the sequencer is
-# asleep, and every clock restarts a few periods before en, as a radio restarts its synthesiser.
+# Wake and sleep benches start in reset and run the sequencer built with an 8-cycle reset hold,
+# because every clk450 edge costs a whole-circuit time step and the decks start the outputs at
+# mid-rail. The sequencer is asleep 12 clk450 cycles after reset release (synchroniser, RESET and
+# the hold), so clk450 runs from the release until four cycles later. Every clock restarts three
+# periods before en, as a radio restarts its synthesiser, which is still three clk450 edges before
+# the synchroniser lets clk_en rise.
 # en changes 20 ps after a clk450 rising edge, so the synchroniser waits the longest.
-BENCH_RESET_HOLD_CYCLES = 32
-CLOCK_SLEEP_AFTER = 300e-9
-CLOCK_LEAD_PERIODS = 9
+BENCH_RESET_HOLD_CYCLES = 8
+CLOCK_SLEEP_CYCLES = BENCH_RESET_HOLD_CYCLES + 8
+CLOCK_LEAD_PERIODS = 3
 EN_AFTER_EDGE = 20e-12
 
 WAKE_RESET_RELEASE = 20e-9
@@ -86,6 +89,11 @@ WAKE_EN = float(clk450_edge_after(WAKE_NEAR) + EN_AFTER_EDGE)
 def wake_window(t_en=WAKE_EN, run_periods=WAKE_RUN_PERIODS):
     t_stop = t_en + run_periods * PERIOD
     return Window(t_stop=t_stop, t_rec0=t_en - CLOCK_LEAD_PERIODS * PERIOD, t_rec1=t_stop)
+
+
+def clock_sleep(t_release):
+    """Instant clk450 stops, once the sequencer has gone to sleep after reset release."""
+    return t_release + CLOCK_SLEEP_CYCLES * 2 * PERIOD
 
 
 def clock_on(t_en, lead_periods=CLOCK_LEAD_PERIODS):

@@ -221,7 +221,7 @@ def test_wake_phases_start_before_en():
     first = crossing_times(sources["ph0_s"], rising=True)[0]
     en_rise = crossing_times(sources["en_s"], rising=True)[0]
     print(f"phases start {(en_rise - first) * 1e9:.3f} ns before en")
-    assert 9 * timebase.PERIOD <= en_rise - first < 10 * timebase.PERIOD
+    assert 3 * timebase.PERIOD <= en_rise - first < 4 * timebase.PERIOD
     clk_rises = np.array(crossing_times(sources["clk450_s"], rising=True))
     assert en_rise - clk_rises[clk_rises < en_rise][-1] == pytest.approx(timebase.EN_AFTER_EDGE, abs=1e-15)
     assert crossing_times(sources["rst_n_s"], rising=True)[0] == pytest.approx(timebase.WAKE_RESET_RELEASE)
@@ -234,6 +234,8 @@ def test_clk450_sleeps_between_the_hold_and_the_burst():
     gap = np.diff(rises).max()
     hold_end = timebase.WAKE_RESET_RELEASE + (timebase.BENCH_RESET_HOLD_CYCLES + 4) * 2 * timebase.PERIOD
     print(f"clk450 stops {rises[rises < timebase.WAKE_EN].max() * 1e9:.1f} ns, longest gap {gap * 1e9:.1f} ns")
-    assert rises[0] < hold_end < timebase.CLOCK_SLEEP_AFTER
-    assert gap > 0.5e-6
-    assert timebase.clock_on(timebase.WAKE_EN) <= rises[rises > timebase.CLOCK_SLEEP_AFTER][0] < timebase.WAKE_EN
+    asleep = timebase.clock_sleep(timebase.WAKE_RESET_RELEASE)
+    assert rises[0] < hold_end < asleep
+    assert (rises < asleep).sum() >= timebase.BENCH_RESET_HOLD_CYCLES + 4
+    assert gap > 1e-6
+    assert timebase.clock_on(timebase.WAKE_EN) <= rises[rises > asleep][0] < timebase.WAKE_EN
