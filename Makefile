@@ -34,8 +34,8 @@ build/bench/seq_cosim.so: rtl/seq_cosim.v rtl/seq.sv benchlib/timebase.py
 	cd build/bench && $(NGSPICE) -b -- $(VLNGGEN) -j 1 --top-module seq_cosim -GRESET_HOLD_CYCLES=$(BENCH_HOLD) ../../rtl/seq_cosim.v ../../rtl/seq.sv
 	test -f $@
 
-# full-scale carrier at typical
-carrier: stim cosim
+# full-scale carrier at typical, on the drawn leaves
+carrier: stim cosim layout
 	signoff sim $(CONFIG) carrier --corner tt --samples 0
 
 pytest:
@@ -45,9 +45,16 @@ pytest:
 smoke: cosim
 	$(NGSPICE) -b tb/seq_cosim.sp
 
-# every configuration, whole; only SIGNOFF PASS is signed off
+# Run every configuration whole and at once, because the drawn leaves' own runs are short beside the
+# whole circuit's. Only SIGNOFF PASS is signed off.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: stim cosim layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=line $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 test: pytest smoke signoff
 
@@ -56,17 +63,38 @@ test: pytest smoke signoff
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-layout: build/layout/pacore.gds
+LEAVES := clkbuf tapslice precharge
 
-build/layout/pacore.gds: layout/pacore.tcl
+layout: build/layout/pacore.gds $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).gds)
+
+build/layout/pacore.gds: layout/pacore.tcl layout/draw.tcl
 	mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pacore.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-layout-plot: doc/pacore_layout.png
+# each leaf in a folder of its own, because Magic names the generated devices alike in every script
+define leaf_layout
+build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/draw.tcl
+	mkdir -p $$(@D) && rm -f $$@
+	magic -dnull -noconsole -rcfile $$(MAGICRC) layout/$(1).tcl < /dev/null > $$(@D)/magic.log 2>&1
+	test -f $$@ || { tail -20 $$(@D)/magic.log; exit 1; }
+endef
+$(foreach leaf,$(filter-out precharge,$(LEAVES)),$(eval $(call leaf_layout,$(leaf))))
+
+# precharge, then the rhigh marks that Magic does not write
+build/layout/precharge/precharge.gds: layout/precharge.tcl layout/draw.tcl layout/rhigh_marks.py
+	mkdir -p $(@D) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/precharge.tcl < /dev/null > $(@D)/magic.log 2>&1
+	test -f $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	$(PYTHON_KLAYOUT) layout/rhigh_marks.py $@ || { rm -f $@; exit 1; }
+
+layout-plot: doc/pacore_layout.png $(foreach leaf,$(LEAVES),doc/$(leaf)_layout.png)
 
 doc/pacore_layout.png: build/layout/pacore.gds layout/plot.py
 	$(PYTHON_KLAYOUT) layout/plot.py build/layout/pacore.gds $@
+
+doc/%_layout.png: build/layout/%/%.gds layout/plot.py
+	$(PYTHON_KLAYOUT) layout/plot.py $< $@
 
 clean:
 	rm -rf build

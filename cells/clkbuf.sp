@@ -144,8 +144,10 @@ xmnb35 p3 b34 vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=1
 * make clk_i from the gated phases 1 and 3
 xmpcia ci1 g1 vddd vddd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ tracks the first phase inverter
 xmpcib ci1 g3 vddd vddd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ same as xmpcia
-xmncia ci1 g1 cis vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ stack of two, as one half-width nmos
-xmncib cis g3 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ same as xmncia
+xmncia ci1 g1 cis vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ stack of two at 1.4 um, split in two
+xmncib cis g3 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ same as xmncia
+xmncic ci1 g3 cit vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ reversed order, g1 and g3 each see the same mean position
+xmncid cit g1 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ same as xmncic
 xmpci2 ci2 ci1 vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tracks the second phase stage
 xmnci2 ci2 ci1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of the pmos
 xmpci3 clk_i ci2 vddd vddd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ nine clock pins and 150 um of wire
@@ -154,8 +156,10 @@ xmnci3 clk_i ci2 vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u p
 * make clk_q from the gated phases 0 and 2
 xmpcqa cq1 g0 vddd vddd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ tracks the first phase inverter
 xmpcqb cq1 g2 vddd vddd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ same as xmpcqa
-xmncqa cq1 g0 cqs vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ stack of two, as one half-width nmos
-xmncqb cqs g2 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ same as xmncqa
+xmncqa cq1 g0 cqs vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ stack of two at 1.4 um, split in two
+xmncqb cqs g2 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ same as xmncqa
+xmncqc cq1 g2 cqt vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ reversed order, g0 and g2 each see the same mean position
+xmncqd cqt g0 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ same as xmncqc
 xmpcq2 cq2 cq1 vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tracks the second phase stage
 xmncq2 cq2 cq1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of the pmos
 xmpcq3 clk_q cq2 vddd vddd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ nine clock pins and 150 um of wire
@@ -168,16 +172,5 @@ xmps2 s2 s1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u p
 xmns2 s2 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static
 xmps3 sleep s2 vddd vddd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 18 clamp gates and 150 um of wire
 xmns3 sleep s2 vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ about half of the pmos
-
-* route along the nine slices, 150 um each
-* Only the wire capacitance is modelled, because sign-off reads cparasitic and no wire resistor.
-* The 37 ohm of each line adds about 1 ps.
-xcwp0 p0 vss cparasitic c=30f  $ 150 um at 0.2 fF/um
-xcwp1 p1 vss cparasitic c=30f  $ 150 um at 0.2 fF/um
-xcwp2 p2 vss cparasitic c=30f  $ 150 um at 0.2 fF/um
-xcwp3 p3 vss cparasitic c=30f  $ 150 um at 0.2 fF/um
-xcwclk_i clk_i vss cparasitic c=30f  $ 150 um at 0.2 fF/um
-xcwclk_q clk_q vss cparasitic c=30f  $ 150 um at 0.2 fF/um
-xcwsleep sleep vss cparasitic c=30f  $ 150 um at 0.2 fF/um
 
 .ends clkbuf

@@ -62,83 +62,8 @@ set p_pairs {
 set p_singles {{3 4 1 9} {3 5 2 8} {3 3 3 7} {3 6 4 6}}
 set n_column {1 0 3 2 5 4 7 6}
 
-# drawing helpers
-
-proc draw_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc place_cell {name x y {orient ""}} {
-    box values 0 0 0 0
-    if {$orient eq ""} {
-        getcell $name child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $name $orient child 0 0 parent ${x}um ${y}um
-    }
-}
-
-# Paint one via with a square landing on both metals; Magic cuts 0.19 um inside the 0.2 um box.
-# A landing that no wire extends must be 0.4 um for the least metal area.
-proc draw_via {level x y {pad 0.3}} {
-    set lower [list 0 m1 m2 m3 m4]
-    set upper [list 0 m2 m3 m4 m5]
-    set half [expr {$pad / 2.0}]
-    draw_box [lindex $lower $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    draw_box [lindex $upper $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    draw_box via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc draw_stack {from to x y} {
-    for {set level $from} {$level < $to} {incr level} {
-        draw_via $level $x $y 0.4
-    }
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-# Return the bounding box of one layer in a generated device, in um, and go back to the
-# scratch cell.
-proc layer_box {cell layer} {
-    load $cell
-    select top cell
-    set whole [box values]
-    select clear
-    box values {*}$whole
-    select area $layer
-    set found [select bbox]
-    select clear
-    load pacore_scratch
-    return $found
-}
-
-# Generate one device in a scratch cell and return the name of its cell.
-proc make_device {device args} {
-    global device_count device_cell extent
-    set key "$device $args"
-    if {[info exists device_cell($key)]} {return $device_cell($key)}
-    incr device_count
-    load pacore_scratch
-    box values 0 0 0 0
-    set before [cellname list children pacore_scratch]
-    magic::gencell sg13g2::$device device$device_count {*}$args
-    foreach child [cellname list children pacore_scratch] {
-        if {[lsearch $before $child] < 0} {
-            set device_cell($key) $child
-            foreach layer {ndiff pdiff polycont} {
-                catch {set extent($child,$layer) [layer_box $child $layer]}
-            }
-            return $child
-        }
-    }
-    error "no cell generated for $device $args"
-}
+source [file join [file dirname [info script]] draw.tcl]
+set scratch_cell pacore_scratch
 
 # devices
 

@@ -1,4 +1,4 @@
-"""pacore layout picture"""
+"""Layout picture of a drawn block"""
 
 import argparse
 import os
@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# drawn layers shown, by GDS layer: wells and diffusion, poly, metals, MIM and top metals
-SHOWN = {1, 5, 8, 10, 30, 36, 50, 67, 126, 134}
+# drawn layers shown, by GDS layer: wells and diffusion, poly, metals, MIM, poly resistors and top metals
+SHOWN = {1, 5, 8, 10, 30, 36, 50, 67, 126, 128, 134}
 
 
 def main():
