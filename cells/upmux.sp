@@ -35,10 +35,10 @@ xmna3 a3 p3 sa3 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=
 xmnb3 sa3 q vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as slot 0
 
 * combine the p side slots
-xmpc0 sp a0 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one pmos raises sp, matched to the stack of four
-xmpc1 sp a1 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xmpc0
-xmpc2 sp a2 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xmpc0
-xmpc3 sp a3 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xmpc0
+xmpc0 sp a0 vddd vddd sg13_lv_pmos w=1.17u l=0.13u as=0.3978p ad=0.3978p ps=3.02u pd=3.02u $ 1.17 um against the drawn sp wire, so its rise matches the stack's fall
+xmpc1 sp a1 vddd vddd sg13_lv_pmos w=1.17u l=0.13u as=0.3978p ad=0.3978p ps=3.02u pd=3.02u $ same as xmpc0
+xmpc2 sp a2 vddd vddd sg13_lv_pmos w=1.17u l=0.13u as=0.3978p ad=0.3978p ps=3.02u pd=3.02u $ same as xmpc0
+xmpc3 sp a3 vddd vddd sg13_lv_pmos w=1.17u l=0.13u as=0.3978p ad=0.3978p ps=3.02u pd=3.02u $ same as xmpc0
 xmnc0 sp a0 tc0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stack of four at four times the unit nmos, split in two
 xmnc1 tc0 a1 tc1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xmnc0
 xmnc2 tc1 a2 tc2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xmnc0
@@ -83,10 +83,10 @@ xmne3 e3 p3 se3 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=
 xmnf3 se3 qb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ mirror of the p side
 
 * combine the n side slots
-xmpg0 sn e0 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of the p side
-xmpg1 sn e1 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of the p side
-xmpg2 sn e2 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of the p side
-xmpg3 sn e3 vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of the p side
+xmpg0 sn e0 vddd vddd sg13_lv_pmos w=1.17u l=0.13u as=0.3978p ad=0.3978p ps=3.02u pd=3.02u $ same as xmpc0, on the drawn sn wire
+xmpg1 sn e1 vddd vddd sg13_lv_pmos w=1.17u l=0.13u as=0.3978p ad=0.3978p ps=3.02u pd=3.02u $ same as xmpg0
+xmpg2 sn e2 vddd vddd sg13_lv_pmos w=1.17u l=0.13u as=0.3978p ad=0.3978p ps=3.02u pd=3.02u $ same as xmpg0
+xmpg3 sn e3 vddd vddd sg13_lv_pmos w=1.17u l=0.13u as=0.3978p ad=0.3978p ps=3.02u pd=3.02u $ same as xmpg0
 xmng0 sn e0 tg0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ stack of four at four times the unit nmos, split in two
 xmng1 tg0 e1 tg1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xmng0
 xmng2 tg1 e2 tg2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as xmng0
@@ -121,10 +121,5 @@ xmpx3 dp2 dn2 vddd vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u
 xmnx3 dp2 dn2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half of the pmos
 xmpx4 dn2 dp2 vddd vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ same as xmpx3
 xmnx4 dn2 dp2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as xmnx3
-
-* route to the tap driver, 100 um each
-* Only the wire capacitance is modelled. The 25 ohm of wire adds under 1 ps.
-xcwp rfp vss cparasitic c=20f  $ 100 um at 0.2 fF/um
-xcwn rfn vss cparasitic c=20f  $ 100 um at 0.2 fF/um
 
 .ends upmux
