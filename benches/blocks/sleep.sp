@@ -8,6 +8,7 @@
 .include ../../cells/tapslice.sp
 .include ../../cells/clkbuf.sp
 .include tapload.sp
+.include wires.inc
 
 .options reltol=1e-3
 

@@ -6,6 +6,7 @@
 .include ../../cells/upmux.sp
 .include ../../cells/clkbuf.sp
 .include tapload.sp
+.include wires.inc
 
 .options reltol=1e-3
 
