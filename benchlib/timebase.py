@@ -17,8 +17,9 @@ TONE_AMPLITUDE = 0.7
 
 EDGE = 40e-12
 T_START = 0.5e-9
-# Typical delay from a phase input to the flip-flops' clock edge, from the clock buffer's bench
-SAMPLE_DELAY = 211e-12
+# Typical delay from a phase input to the flip-flops' clock edge, ph0 to p0 less the lead of
+# clk_i over p1, from the drawn clock buffer's own bench (extracted, tt)
+SAMPLE_DELAY = 242e-12
 
 # Release the precharge once the nine flip-flops of each line hold data, about 5.5 ns.
 T_RELEASE = 6.0e-9

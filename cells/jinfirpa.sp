@@ -26,6 +26,45 @@ xpa rfp1 rfp2 rfp3 rfp4 rfp5 rfp6 rfp7 rfp8 rfp9 rfn1 rfn2 rfn3 rfn4 rfn5 rfn6 r
 * sleep precharge
 xpc pre_en div_en vddd vss outp outn precharge
 
+* tap lines, slice edge to pacore's row
+* The slices stack at 15.6 um and pacore's rows at 7.8 um, centred on each other, so tap k runs
+* 12 um across and |k - 5| x 7.8 um along, at 0.2 fF/um.
+xtapp1 rfp1 vss cparasitic c=8.6f
+xtapn1 rfn1 vss cparasitic c=8.6f
+xtapp2 rfp2 vss cparasitic c=7.1f
+xtapn2 rfn2 vss cparasitic c=7.1f
+xtapp3 rfp3 vss cparasitic c=5.5f
+xtapn3 rfn3 vss cparasitic c=5.5f
+xtapp4 rfp4 vss cparasitic c=4.0f
+xtapn4 rfn4 vss cparasitic c=4.0f
+xtapp5 rfp5 vss cparasitic c=2.4f
+xtapn5 rfn5 vss cparasitic c=2.4f
+xtapp6 rfp6 vss cparasitic c=4.0f
+xtapn6 rfn6 vss cparasitic c=4.0f
+xtapp7 rfp7 vss cparasitic c=5.5f
+xtapn7 rfn7 vss cparasitic c=5.5f
+xtapp8 rfp8 vss cparasitic c=7.1f
+xtapn8 rfn8 vss cparasitic c=7.1f
+xtapp9 rfp9 vss cparasitic c=8.6f
+xtapn9 rfn9 vss cparasitic c=8.6f
+
+* phase lines, clkbuf edge to the first slice
+* Each runs 20 um up and across from its clkbuf pin to its track in the slices, at 0.2 fF/um.
+* Their run through the stack is drawn inside each slice.
+xwire_p0 p0 vss cparasitic c=5.1f  $ 5.6 um across
+xwire_p1 p1 vss cparasitic c=4.1f  $ 0.6 um across
+xwire_p2 p2 vss cparasitic c=5.4f  $ 6.8 um across
+xwire_p3 p3 vss cparasitic c=6.6f  $ 13 um across
+xwire_clk_i clk_i vss cparasitic c=13.2f  $ 46 um across
+xwire_clk_q clk_q vss cparasitic c=4.3f  $ 1.3 um across
+xwire_sleep sleep vss cparasitic c=13.8f  $ 49 um across
+
+* precharge to pacore's output buses
+* The precharge stands beside pacore at mid-height with its output edge turned to the array, so
+* each output runs about 120 um to its bus, at 0.2 fF/um, and the two stay balanced.
+xwire_outp outp vss cparasitic c=24f
+xwire_outn outn vss cparasitic c=24f
+
 * vddd decoupling, 30 pF against the 1 nH package
 xdec vddd vss cap_cmim w=50u l=50u m=8
 .ends jinfirpa

@@ -227,6 +227,26 @@ def port_nets(path):
     raise CharacteriseError(f"{path}: no pacore instance xpa")
 
 
+def output_wires(path):
+    """Wire capacitance that the top level puts on each output, which pacore's extraction lacks."""
+    text = Path(path).read_text().replace("\n+", " ")
+    found = {"outp": 0.0, "outn": 0.0}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 5 or not fields[0].lower().startswith("x") or fields[3].lower() != "cparasitic":
+            continue
+        if fields[1] not in found or fields[2] != "vss":
+            continue
+        match = re.fullmatch(r"c=([0-9.]+)f", fields[4])
+        if not match:
+            raise CharacteriseError(f"{path}: cannot read the wire on {fields[1]}: {fields[4]}")
+        found[fields[1]] += float(match.group(1)) * 1e-15
+    if abs(found["outp"] - found["outn"]) > 0.01 * max(found.values()):
+        raise CharacteriseError(f"{path}: the outputs carry unequal wires, {found['outp'] * 1e15:.1f} and "
+                                f"{found['outn'] * 1e15:.1f} fF, which the half-circuit model cannot hold")
+    return found["outp"]
+
+
 def decode_streams():
     """Random streams for the samples sent in the decode window, full scale before and after."""
     count = int(np.ceil((RECORD_START + RECORD_PERIODS * timebase.PERIOD) / timebase.T_SAMPLE)) + 4
@@ -422,9 +442,12 @@ def main(argv=None):
         c_array = float(np.sum(c_p))
         r_branch = 0.5 * (branch_fit(f_carrier, low[f_carrier], c_array, c_par)
                           + branch_fit(f_carrier, high[f_carrier], c_array, c_par))
+        c_wire = output_wires(ROOT / "cells" / "jinfirpa.sp")
+        c_par += c_wire
         print("characterise: port capacitance (fF) "
               + " ".join(f"{c * 1e15:.1f}" for c in capacitance)
-              + f", top plate {c_par * 1e15:.1f} fF, branch {r_branch:.3f} ohm", flush=True)
+              + f", top plate {c_par * 1e15:.1f} fF with {c_wire * 1e15:.1f} fF of the top level's"
+              f" output wires, branch {r_branch:.3f} ohm", flush=True)
 
         # Decode the taps and take the full-scale carrier on the whole circuit
         streams = decode_streams()

@@ -94,6 +94,24 @@ def test_port_nets_reads_the_array_instance(tmp_path):
         characterise.port_nets(path)
 
 
+def test_output_wires_adds_the_wires_on_each_output(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text("* top\nxwire_outp outp vss cparasitic c=24f\nxwire_outn outn vss cparasitic c=24f\n"
+                    "xmore outp vss cparasitic c=6f\nxmoren outn vss cparasitic c=6f\n"
+                    "xtap rfp1 vss cparasitic c=8f\n")
+    assert characterise.output_wires(path) == pytest.approx(30e-15)
+
+
+@pytest.mark.parametrize("text", ["xw outp vss cparasitic c=24f\nxw2 outn vss cparasitic c=12f\n",
+                                  "xw outp vss cparasitic c=12f\nxw2 outn vss cparasitic c=24f\n",
+                                  "xw outp vss cparasitic c=24f\nxw2 outn vss cparasitic c=2.4e-14\n"])
+def test_output_wires_fails_on_unequal_or_garbled_wires(tmp_path, text):
+    path = tmp_path / "top.sp"
+    path.write_text("* top\n" + text)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.output_wires(path)
+
+
 @pytest.mark.parametrize("share", [0.95, 0.5])
 def test_charge_share_of_a_known_step(share):
     t = np.linspace(0, 2e-9, 2001)
