@@ -6,8 +6,10 @@ requirements and the plan alone, by hand calculation and with the kit's model fi
 reading of the plan added cases R2-1 to R2-3, and a fresh reading of the changed plan C-1 to C-6.
 Cases C-7 to C-14 come from the drawn core, a one-second burst and the block benches at crossed
 corners. Cases C-15 to C-20 come from a fresh reading of the shorter fill and the real-number
-model by a reader who had only the specification and the plan. The last column names the bench or
-test that covers each case.
+model by a reader who had only the specification and the plan. Cases R1-1 to R1-3 come from a
+reading of the first cut, and M-1 to M-6 from a reading of the half mode, the programmable notch
+and the macro before they were built. The last column names the bench or test that covers each
+case.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +102,71 @@ test that covers each case.
        brings the outputs from either rail to within 10 mV of mid-rail in 4.5 us (benches/blocks
        settle and settle_high, schematic), so the first burst starts centred.
      - sequencer smoke deck tb/seq_cosim.sp, run by make test (reset release with en high)
+   * - R1-1
+     - The first cut's image rejection was 37.6 dBc at tt and 32.1 dBc at ss_hot without mismatch,
+       and 30.9 dBc in the worst of 30 samples at tt, against 46.9 dBc for the ideal slot model.
+     - serious
+     - The error was in-band distortion after the tap inputs, removed by the three-slice unit
+       drivers and the first stages sized to their tap lines (cases C-8 and C-14). The 30-sample
+       run is a make target.
+     - tone bench at every corner, rows image and function; `make mismatch` (doc/mismatch.rst)
+   * - R1-2
+     - With the precharge released the outputs drift 15 mV/ms at ff_hot, which limits a burst to
+       about 6 ms.
+     - serious
+     - A 1 Mohm rhigh keeper from each gate-side node to mid-rail (case C-7).
+     - benches/blocks burst, settle and settle_high (schematic)
+   * - R1-3
+     - The supply row read the 0.7 tone, while the specification states supply power at full
+       scale.
+     - minor
+     - The locked row supply_power reads carrier.pdd_mw.
+     - carrier bench, row supply_power
+   * - M-1
+     - In half mode the multiplexer's crossing aligners fight a parked side in about half the
+       slices, about 0.7 mA a slice, which would bring the half mode's supply to 78 to 85 % of
+       normal mode.
+     - serious
+     - Not built yet. A series device driven by half_en will turn the aligners off in half mode,
+       sized so that normal mode keeps their strength.
+     - half mode (not built yet): its carrier at every corner and tone at tt, and a multiplexer
+       block run in half mode with each tap's pulse widths and the vddd current
+   * - M-2
+     - The model's decode fits every port to one delayed stream, so a half-mode port (an AND or
+       NOR of two streams, or parked) or a notch's extra ports stop it.
+     - serious
+     - Not built yet. The decode will classify each port as parked, one stream, or the AND or NOR
+       of two streams, and take the port list from pacore's subcircuit.
+     - model bench in half mode and in each notch setting (not built yet), with unit tests of an
+       AND, a NOR, a parked port and a garbled record
+   * - M-3
+     - A notch set chosen by plain attenuation leaves about 18.4 to 19.1 dB of noise reduction
+       after the implementation's loss, under the noise row's 20 dB.
+     - serious
+     - Not built yet. Sets will be chosen by the modulator's noise in both bands, with about
+       23 dB ideal for the noise row.
+     - model bench, noise rows of each notch setting (not built yet)
+   * - M-4
+     - A wake run took 22 to 25 CPU minutes and a sleep run 26, so extracted leaves and the modes
+       would push CI past its limit.
+     - serious
+     - The sequencer's bridges no longer cut ngspice's truncation tolerance for the whole circuit,
+       clk450 stops four cycles after the sequencer falls asleep, and the largest step grows where
+       no clock runs. No record was shortened.
+     - CPU time of every bench and the CI time in the README
+   * - M-5
+     - If half and notch were loaded only in SLEEP, the first burst after a reset release with en
+       high would run with their reset values.
+     - minor
+     - Not built yet. The sequencer will load them in HOLD and SLEEP.
+     - sequencer testbench and reset test, with en high at reset release (not built yet)
+   * - M-6
+     - A folded slice stack puts the two lines of a half-mode pair about 55 um apart in wire length
+       at pacore's inputs.
+     - minor
+     - The stack is not folded. The tap slices stand in pacore's tap order.
+     - LVS of the drawn tap slice, the tap lines' loads in cells/jinfirpa.sp, and the tone bench's
+       slot margins on the drawn leaves
    * - C-1
      - The clocks may stop with one phase high. Its gating latch is then closed and still enabled,
        so the phase, clk_i or clk_q and nine flip-flop clocks stay high while sleep turns the clamps
