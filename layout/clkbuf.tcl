@@ -1,17 +1,7 @@
 # clkbuf layout
 
-# Fix Magic's seed, which names the generated cells, so that every run writes the same GDS.
-random seed 41
-drc off
-snap internal
-
-# output folder, from the project root
-set outdir build/layout/clkbuf
-file mkdir $outdir
-set outdir [file normalize $outdir]
-
 source [file join [file dirname [info script]] draw.tcl]
-set scratch_cell clkbuf_scratch
+set outdir [start_layout clkbuf 41 build/layout/clkbuf]
 
 # Each chain is a strip drawn along x, vss rail at y = 0 and vddd rail at y = strip_height, and is
 # placed turned a quarter left, so that its output end faces the slices at the top.
@@ -467,12 +457,5 @@ foreach strip {0 1 2 3 4 5 6} name {clk_q p0 p1 p2 p3 clk_i sleep} {
 
 # write
 
-select top cell
-puts "clkbuf: [box values]"
-cellname delete clkbuf_scratch
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {cellname filepath $cell $outdir}
-}
-writeall force
-gds write $outdir/clkbuf.gds
+write_layout clkbuf $outdir
 quit -noprompt

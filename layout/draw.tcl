@@ -1,6 +1,31 @@
 # Drawing procedures shared by the layout scripts
 
-# Each script sets scratch_cell, the cell in which make_device generates devices.
+# Each script calls start_layout first, which also names scratch_cell, the cell in which
+# make_device generates devices.
+
+# Fix Magic's seed, which names the generated cells, so that every run writes the same GDS, and
+# return the output folder, made from the project root.
+proc start_layout {top seed folder} {
+    random seed $seed
+    drc off
+    snap internal
+    set ::scratch_cell ${top}_scratch
+    file mkdir $folder
+    return [file normalize $folder]
+}
+
+# Write every cell into the output folder and the top cell as GDS.
+proc write_layout {top outdir} {
+    load $top
+    select top cell
+    puts "$top: [box values]"
+    cellname delete $::scratch_cell
+    foreach cell [cellname list allcells] {
+        if {$cell ne "(UNNAMED)"} {cellname filepath $cell $outdir}
+    }
+    writeall force
+    gds write $outdir/$top.gds
+}
 
 proc draw_box {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

@@ -1,14 +1,7 @@
 # pacore layout
 
-# Fix Magic's seed, which names the generated cells, so that every run writes the same GDS.
-random seed 20
-drc off
-snap internal
-
-# output folder, from the project root
-set outdir build/layout
-file mkdir $outdir
-set outdir [file normalize $outdir]
+source [file join [file dirname [info script]] draw.tcl]
+set outdir [start_layout pacore 20 build/layout]
 
 # unit and array pitch, um
 set unit_width 7.6
@@ -61,9 +54,6 @@ set p_pairs {
 }
 set p_singles {{3 4 1 9} {3 5 2 8} {3 3 3 7} {3 6 4 6}}
 set n_column {1 0 3 2 5 4 7 6}
-
-source [file join [file dirname [info script]] draw.tcl]
-set scratch_cell pacore_scratch
 
 # devices
 
@@ -451,14 +441,7 @@ label_port outn m7 [expr {$centre_x - 2.5}] $block_bottom [expr {$centre_x + 2.5
 
 # write
 
-select top cell
-puts "pacore: [box values]"
-cellname delete pacore_scratch
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {cellname filepath $cell $outdir}
-}
-writeall force
-gds write $outdir/pacore.gds
+write_layout pacore $outdir
 
 # abstract for integration, with the whole block as obstruction around the pins
 lef write $outdir/pacore.lef -hide

@@ -1,17 +1,7 @@
 # precharge layout
 
-# Fix Magic's seed, which names the generated cells, so that every run writes the same GDS.
-random seed 31
-drc off
-snap internal
-
-# output folder, from the project root
-set outdir build/layout/precharge
-file mkdir $outdir
-set outdir [file normalize $outdir]
-
 source [file join [file dirname [info script]] draw.tcl]
-set scratch_cell precharge_scratch
+set outdir [start_layout precharge 31 build/layout/precharge]
 
 # resistor bank: strip pitch, bottom of every body, and the heads' offset from a body's end, um
 set strip_pitch 1.0
@@ -385,12 +375,5 @@ label_port vddd m1 8.0 [expr {$vddd_rail_y - 0.3}] 10.0 [expr {$vddd_rail_y + 0.
 
 # write
 
-select top cell
-puts "precharge: [box values]"
-cellname delete $scratch_cell
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {cellname filepath $cell $outdir}
-}
-writeall force
-gds write $outdir/precharge.gds
+write_layout precharge $outdir
 quit -noprompt
