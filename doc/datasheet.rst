@@ -15,7 +15,8 @@ Ports
 -----
 
 The IP comes in two parts. The analog part is the subcircuit jinfirpa (cells/jinfirpa.sp and its
-leaves), of which pacore is drawn. The sequencer is synthesisable SystemVerilog (rtl/seq.sv) that
+leaves), whose four leaves are drawn: the clock buffer, the tap slice (nine times), pacore and the
+precharge. The sequencer is synthesisable SystemVerilog (rtl/seq.sv) that
 you build with your own logic on sg13g2_stdcell and connect to the analog part's four enables.
 
 ============== ========= ================================================ =====================
@@ -60,7 +61,7 @@ moves no charge onto them.
 ============================================ ==============================================
 Rule                                         Value
 ============================================ ==============================================
-clk450 and the phases run before en rises    at least 9 carrier periods (10 ns)
+clk450 and the phases run before en rises    at least 3 carrier periods (3.3 ns)
 clk450 keeps running after en falls          6 rising edges, then every clock may stop
 en is ignored after reset release            4096 clk450 cycles (9.1 us), while the outputs settle
 Burst length                                 no limit; keepers hold the common mode
@@ -176,16 +177,43 @@ and adds each capacitor's and resistor's body with 1 um around it. The IP comes 
 Integration
 -----------
 
-`make layout` writes build/layout/pacore.gds and pacore.lef, whose pins are on these layers:
+`make layout` writes each leaf's GDS into build/layout/ (pacore.gds with pacore.lef, and
+clkbuf/, tapslice/ and precharge/ with one GDS each). The leaves are not yet assembled into one
+macro, so the top level's wires are estimates (cells/jinfirpa.sp). The estimates assume this
+placement:
 
-=========================== ================= ==============================================
-Pin of pacore               Layer             Place
-=========================== ================= ==============================================
-rfp1 to rfp9, rfn1 to rfn9  Metal3            left edge
-vdda, vss                   Metal2 trunks     left edge
-outp                        TopMetal2, 5 um   top edge, 78.2 um from the left edge
-outn                        TopMetal2, 5 um   bottom edge, 78.2 um from the left edge
-=========================== ================= ==============================================
+- The nine tap slices abut in a column, slice 1 at the bottom, with p0 to p3, clk_i, clk_q,
+  sleep, tap_en and the supplies running straight through them.
+- The clock buffer sits below the column, with its outputs on its top edge.
+- pacore stands to the right of the column, with tap k's pins in its row k.
+- The precharge stands beside pacore at mid-height, with its outputs turned to the array.
+
+The pins are on these layers:
+
+======================== =============== =======================================
+Pin                      Layer           Place
+======================== =============== =======================================
+pacore rfp1-9, rfn1-9    Metal3          left edge, tap k in row k (7.8 um rows)
+pacore vdda, vss         Metal2 trunks   left edge
+pacore outp              TopMetal2, 5 um top edge, 78.2 um from the left edge
+pacore outn              TopMetal2, 5 um bottom edge, 78.2 um from the left edge
+tapslice rfp, rfn        Metal3          right edge, 4.44 and 11.16 um up
+tapslice di, dq          Metal4          bottom edge, 0.65 and 1.65 um in
+tapslice qi, qq          Metal4          top edge, above di and dq
+tapslice clk_i, clk_q    Metal4          through the tile, 3.15 and 4.65 um in
+tapslice sleep, tap_en   Metal4          through the tile, 9.15 and 46.65 um in
+tapslice p0 to p3        Metal4          through the tile, 18.15 to 27.15 um in
+tapslice vss, vddd       Metal4 straps   through the tile, 58.95 and 61.70 um in
+tapslice idle            Metal4          centre rail, 42.65 um in
+clkbuf ph0 to ph3        Metal3          bottom edge, 17.7 to 45.3 um in
+clkbuf clk_en            Metal3          bottom edge, 57.7 um in
+clkbuf clk_q, p0 to p3   Metal3, 1 um    top edge, 3.3 and 12.5 to 40.1 um in
+clkbuf clk_i, sleep      Metal3, 1 um    top edge, 49.3 and 58.5 um in
+clkbuf vss, vddd         Metal2 straps   left edge
+precharge outp, outn     Metal2          bottom edge, 2.4 and 43.4 um in
+precharge pre_en, div_en Metal2          top edge, 25.0 and 20.2 um in
+precharge vss, vddd      Metal2, Metal1  top edge
+======================== =============== =======================================
 
 Connect the first element of your matching network straight to outp and outn. Only these pins,
 their pads and that element's near terminal carry the swing beyond the rails.

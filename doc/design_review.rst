@@ -8,8 +8,9 @@ Cases C-7 to C-14 come from the drawn core, a one-second burst and the block ben
 corners. Cases C-15 to C-20 come from a fresh reading of the shorter fill and the real-number
 model by a reader who had only the specification and the plan. Cases R1-1 to R1-3 come from a
 reading of the first cut, and M-1 to M-6 from a reading of the half mode, the programmable notch
-and the macro before they were built. The last column names the bench or test that covers each
-case.
+and the macro before they were built. Cases C-21 to C-27 come from drawing the clock buffer, the
+tap slice and the precharge, and from judging every row on the extracted leaves. The last column
+names the bench or test that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +318,57 @@ case.
      - None. The model measures at the load and gives 22.8 dB at tt (model bench, CI run of
        6fe8636). The stretch row is printed as missed.
      - model bench, row noise_stretch
+   * - C-21
+     - Each gated phase also drives one input of the clk_i or clk_q NAND2, at the stack position
+       next to the output for g0 and g1 and next to vss for g2 and g3, so p2 and p3 came out wider:
+       a spread of 3.10 ps at ss_cold and 3.14 ps at ss_hot (clock buffer's own bench, schematic).
+     - serious
+     - Each clock gate's nmos stack is two stacks of 0.7 um in reversed order, so every g node sees
+       the same mean position (0.13 ps at ss_cold).
+     - signoff/clkbuf.toml, row phase_width_spread at every corner
+   * - C-22
+     - The first drawn clock buffer ran the gated phases as shielded Metal4 buses across the
+       block, 26 fF each, which the NAND2 of 1.2 um could not swing within a slot at ss: clk_i
+       stopped and the spread reached 13.8 ps.
+     - blocker
+     - Short buses cut to one length, run as the pairs g1 g3 and g0 g2, whose phases never switch
+       together, with vddd shields beside each pair (0.45 to 0.91 ps, extracted).
+     - signoff/clkbuf.toml, row phase_width_spread on the extracted block
+   * - C-23
+     - On the first drawn tap slice the data lines ran beside their complements and crossed
+       between the rows beside the flip-flops, so set-up at ss_cold fell from 112.8 ps to 22.3 ps
+       in the slot bench.
+     - blocker
+     - Tracks chosen by the pins' mean height with no antiphase neighbours, the data lines cross
+       over the NAND2 of their own slot, and the qb inverter is twice as wide for its wire.
+     - signoff/tapslice.toml, row setup; tone bench set-up margins at every corner
+   * - C-24
+     - The drawn NAND4 outputs of the tap slice rose slower than they fell, and the two rows took
+       different tracks, so the rfp to rfn crossing grew to 66.6 ps at ss_cold and 533.7 ps at
+       ss_hot, with runts.
+     - blocker
+     - The second row takes exactly the first row's tracks for every multiplexer net, and the
+       NAND4 pull-ups are 1.17 um on both sides (crossing 1.0 to 7.9 ps, extracted).
+     - signoff/tapslice.toml, row crossing at every corner
+   * - C-25
+     - A 0.03 um Metal2 gap in the first drawn precharge made Magic's extraction report an
+       infinite coupling capacitance and loop without a verdict.
+     - serious
+     - The gap is closed. The sign-off's time-out fails a run that hangs, so a recurrence cannot
+       pass unseen.
+     - signoff/precharge.toml, extraction and row settle
+   * - C-26
+     - With the top level's 24 fF of wire on each output, the transistors' fundamental fell
+       0.16 dB while the model, which took its top-plate parasitic from pacore alone, stayed, and
+       the agreement at tt grew from 0.18 to 0.34 dB.
+     - serious
+     - The model adds the top level's output wires (cells/jinfirpa.sp) to pacore's extracted
+       top-plate parasitic, and refuses unequal wires on the two outputs (0.17 dB at ss_hot).
+     - model bench, row agreement; test_output_wires_adds_the_wires_on_each_output
+   * - C-27
+     - Two phase lines crossed where they leave the clock buffer, as after a slip in the order of
+       the output list, still pass DRC.
+     - blocker
+     - LVS of the drawn clock buffer against cells/clkbuf.sp finds the crossed lines.
+     - planted fault tests/faults/clkbuf_phase_lines_crossed.patch in signoff/clkbuf.toml, caught
+       by lvs

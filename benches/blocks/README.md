@@ -42,10 +42,13 @@ give. The document "Mismatch" shows how to run the chain deck with the kit's mis
 ## Loads
 
 Each rfp and rfn drives `tapload.sp`, an inverter of 0.8 um and 1.6 um per unit of the tap weight
-on its own supply, so its switching is not counted. The centre tap (8 units) presents about 29 fF,
-which with the 20 fF of wire inside upmux makes the 50 fF case. The wires along the slices (150 um
-for p0 to p3, clk_i, clk_q and sleep) and to each tap driver (100 um) are inside clkbuf and upmux
-as the kit's parasitic elements. Do not add them again at the top level.
+on its own supply, so its switching is not counted. The centre tap (8 units) presents about 29 fF.
+`wires.inc` adds the wires that the drawn leaves and the top level hold in the whole circuit, as
+the kit's parasitic elements: 32 fF on each of p0 to p3, clk_i, clk_q and sleep (160 um from the
+clock buffer through the nine slices) and 10.4 to 16.6 fF on each tap line (8 fF inside the drawn
+slice and the top level's run to pacore's row). The cells themselves carry no wire loads any more.
+The figures below were taken when clkbuf and upmux still held their own wire estimates (150 um of
+phase line, 100 um of tap line).
 
 ## Results
 
