@@ -1,17 +1,7 @@
 # tapslice layout
 
-# Fix Magic's seed, which names the generated cells, so that every run writes the same GDS.
-random seed 47
-drc off
-snap internal
-
-# output folder, from the project root
-set outdir build/layout/tapslice
-file mkdir $outdir
-set outdir [file normalize $outdir]
-
 source [file join [file dirname [info script]] draw.tcl]
-set scratch_cell tapslice_scratch
+set outdir [start_layout tapslice 47 build/layout/tapslice]
 
 # Two rows mirrored about the shared vddd rail: row 0 (bottom) holds the I flip-flop and the p side,
 # row 1 (top) the Q flip-flop and the n side. Heights below are local to a row, measured from its
@@ -626,11 +616,5 @@ puts "tapslice: pin vddd Metal4 x [format %.2f [lindex $strap_vddd 0]] to [forma
 
 # write
 
-select top cell
-cellname delete tapslice_scratch
-foreach cell [cellname list allcells] {
-    if {$cell ne "(UNNAMED)"} {cellname filepath $cell $outdir}
-}
-writeall force
-gds write $outdir/tapslice.gds
+write_layout tapslice $outdir
 quit -noprompt
