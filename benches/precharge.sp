@@ -23,8 +23,8 @@ xdut pre_en div_en vddd vss outp outn precharge
 * pacore shows.
 xarrp outp vss cap_cmim w=4u l=4u m=40
 xarrn outn vss cap_cmim w=4u l=4u m=40
-cwirep outp vss 60f
-cwiren outn vss 60f
+xwirep outp vss cparasitic c=60f
+xwiren outn vss cparasitic c=60f
 
 .ic v(outp)={vdd} v(outn)=0
 

@@ -87,7 +87,22 @@ ss_hot   -4.89 (-2.39) 33.2 (35.3)    17.6 (21.8)   66.6 / 78.5 (115.0 / 114.9)
 ff_hot   -0.22         44.7           23.1          179.2 / 184.7
 ======== ============= ============== ============= ====================
 
-The image row holds at every corner, and the noise row applies at tt only, where it holds. The loss
-at ss_cold and ss_hot comes with the set-up margin of the I line falling to 66 ps, against 76.5 ps
-in the slot bench, so the chain of nine drawn tiles on the drawn clock buffer is the next place to
-look.
+The image row holds at every corner, and the noise row applies at tt only, where it holds.
+
+A lone one-slot pulse loses its width in the drawn multiplexer. Traced stage by stage at ss_hot in
+a copy of the slot bench on the extracted tile, a lone pulse measured 246 ps at sn, 217 ps at dn
+and rfn, 261 ps at sp and 233 ps at rfp, against 246 to 262 ps on the schematic. The drawn wire
+slows the rise of the NAND4 outputs more than their fall (126 to 147 ps against 110 to 134 ps
+after the input, 94 to 110 and 86 to 104 ps on the schematic), and sp couples 1.39 fF to a3 and
+0.73 fF to a1, whose gate stubs pass sp's stubs 0.5 um away, so its delay also depends on the slot
+(147 ps after slot 3 and 131 ps after slot 0). From a phase edge to the output the drawn stages add
+about 100 ps at the slow corners (590 ps against 489 ps at ss_hot).
+
+The I line is slower than Q because qi takes the top track of its row and its stubs climb past
+ib's, which gives 3.03 fF between qi and ib against 1.20 fF between qq and qb. A re-route that took
+qi low raised the slot bench's set-up to 81.4 ps (ss_cold) and 85.2 ps (ss_hot) and the whole
+circuit's image to 32.0 and 34.2 dBc, but lowered the tone by 0.2 dB and the noise reduction by
+0.3 to 0.4 dB, so it was not kept. Wider select stacks (1.5 um, tried on the extracted netlist)
+narrowed the lone pulse further, to 211 ps at ss_hot. The fix still to be made is in the wiring:
+keep a1 and a3 clear of sp's lanes (and e1 and e3 of sn's), then check the NAND4 pull-ups against
+the crossing row again.
