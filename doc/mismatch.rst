@@ -108,68 +108,76 @@ Target
 ------
 
 The project's target, not a limit of the specification, is at least 36 dBc of image rejection in
-every one of 30 samples at tt. It is not met. In the table below samples 22, 1 and 18 give 32.0,
-34.9 and 35.2 dBc, and the other 27 give 37.6 dBc or more, with a median of 41.7 dBc (extracted
-pacore, the rest schematic). The three sizings of the phase chains above are the recorded attempts
-on the random part, and none of them is built. The unit drivers of three slices and the matched
-first stages of pacore (design failure notes "Image rejection held down by in-band distortion after
-the tap inputs" and "Unequal tap delays after the wider unit drivers") raised the whole spread: a
-30-sample tone run before that change completed 28 samples, with sample 22 the worst at 29.3 dBc
-and a median of 36.0 dBc.
+every one of 30 samples at tt. It is not met. In the table below, run with every leaf drawn and
+extracted, samples 9 and 6 give 34.8 and 35.3 dBc, and the other 28 give 36.5 dBc or more, with a
+median of 41.8 dBc. Sample 22, the worst in the run with the schematic leaves (32.0 dBc, extracted
+pacore and the rest schematic), now gives 41.9 dBc. The clock gates' stacks were split in
+reversed order for the drawn clock buffer (design failure note "Phase widths set by the clock
+gates' stack order"), and the tap slice's sizes changed with its drawing; no run separates which
+of these moved sample 22. The three sizings of the phase chains
+above are the recorded attempts on the random part, and none of them is built. The unit drivers of
+three slices and the matched first stages of pacore (design failure notes "Image rejection held
+down by in-band distortion after the tap inputs" and "Unequal tap delays after the wider unit
+drivers") raised the whole spread before: a 30-sample tone run before that change completed 28
+samples, with sample 22 the worst at 29.3 dBc and a median of 36.0 dBc.
+
+The carrier of sample 28 stopped at its operating point ("timestep too small" at the package's
+vdda node), so the table lists it as failed and counts it in no statistic. Its tone, with the same
+mismatch draw, ran. The locked row pout_mismatch takes samples 1 to 8, which all ran.
 
 Whole-circuit samples
 ---------------------
 
 The table holds 30 fixed-seed samples of the carrier and the tone at tt, whole circuit. Sample n
-runs with the kit's mismatch models and seed n. signoff sim reported "Schematic of clkbuf,
-precharge, tspc_ff, upmux", and a leaf cell that it did not name there was simulated from its
-extracted layout. Output power is the full-scale carrier's, and the image and the noise come from
-the tone. A sample whose bench did not run, or printed no figure, is listed as failed and counts in
-no statistic. This section was written by ``make mismatch`` from the runs of::
+runs with the kit's mismatch models and seed n. signoff sim reported "Configured netlists", and a
+leaf cell that it did not name there was simulated from its extracted layout. Output power is the
+full-scale carrier's, and the image and the noise come from the tone. A sample whose bench did not
+run, or printed no figure, is listed as failed and counts in no statistic. This section was written
+by ``make mismatch`` from the runs of::
 
     make stim cosim
-    signoff sim signoff/jinfirpa.toml carrier --corner tt --samples 30 -j 8 --out build/mismatch/carrier
-    signoff sim signoff/jinfirpa.toml tone --corner tt --samples 30 -j 8 --out build/mismatch/tone
+    signoff sim signoff/jinfirpa.toml carrier --corner tt --samples 30 --out build/mismatch/carrier
+    signoff sim signoff/jinfirpa.toml tone --corner tt --samples 30 --out build/mismatch/tone
 
-====== ================== =========== ======================== ========
+====== ================== =========== ======================== ============================
 Sample Output power (dBm) Image (dBc) Noise below one tap (dB) Run
-====== ================== =========== ======================== ========
-1      5.53               34.94       22.44                    complete
-2      5.53               46.88       22.45                    complete
-3      5.53               44.66       22.38                    complete
-4      5.53               43.22       22.46                    complete
-5      5.53               41.77       22.41                    complete
-6      5.52               48.26       22.72                    complete
-7      5.53               42.62       22.54                    complete
-8      5.53               39.15       22.43                    complete
-9      5.53               37.60       22.55                    complete
-10     5.53               41.67       22.35                    complete
-11     5.53               42.59       22.55                    complete
-12     5.53               43.64       22.47                    complete
-13     5.53               40.91       22.47                    complete
-14     5.53               39.84       22.45                    complete
-15     5.53               46.98       22.48                    complete
-16     5.53               39.20       22.49                    complete
-17     5.53               41.70       22.72                    complete
-18     5.53               35.23       22.55                    complete
-19     5.53               41.35       22.38                    complete
-20     5.53               39.40       22.56                    complete
-21     5.53               37.72       22.59                    complete
-22     5.53               32.01       22.54                    complete
-23     5.53               40.71       22.54                    complete
-24     5.53               41.33       22.71                    complete
-25     5.52               38.88       22.52                    complete
-26     5.53               43.85       22.49                    complete
-27     5.53               41.82       22.68                    complete
-28     5.52               43.71       22.35                    complete
-29     5.53               43.01       22.44                    complete
-30     5.53               45.55       22.43                    complete
-====== ================== =========== ======================== ========
+====== ================== =========== ======================== ============================
+1      5.36               44.01       22.36                    complete
+2      5.37               46.82       22.26                    complete
+3      5.37               44.25       22.41                    complete
+4      5.37               48.97       22.46                    complete
+5      5.37               40.69       22.47                    complete
+6      5.36               35.29       22.60                    complete
+7      5.37               43.82       22.27                    complete
+8      5.36               43.71       22.22                    complete
+9      5.36               34.81       22.44                    complete
+10     5.37               38.69       22.41                    complete
+11     5.36               47.05       22.13                    complete
+12     5.37               37.21       22.51                    complete
+13     5.36               41.61       22.50                    complete
+14     5.37               41.31       22.46                    complete
+15     5.37               43.01       22.42                    complete
+16     5.37               38.81       22.31                    complete
+17     5.36               39.37       22.17                    complete
+18     5.37               45.87       22.21                    complete
+19     5.37               39.71       22.20                    complete
+20     5.37               45.68       22.36                    complete
+21     5.36               44.63       22.27                    complete
+22     5.36               41.89       22.42                    complete
+23     5.37               37.27       22.41                    complete
+24     5.37               44.25       22.12                    complete
+25     5.37               36.54       22.41                    complete
+26     5.36               41.64       22.42                    complete
+27     5.37               37.22       22.33                    complete
+28     none               39.47       22.27                    failed: carrier: no post.log
+29     5.37               42.98       22.41                    complete
+30     5.37               42.54       22.43                    complete
+====== ================== =========== ======================== ============================
 
 ========= ================== =========== ========================
 Statistic Output power (dBm) Image (dBc) Noise below one tap (dB)
 ========= ================== =========== ========================
-Worst     5.52               32.01       22.35
-Median    5.53               41.69       22.48
-Best      5.53               48.26       22.72
+Worst     5.36               34.81       22.12
+Median    5.37               41.77       22.41
+Best      5.37               48.97       22.60
 ========= ================== =========== ========================
