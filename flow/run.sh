@@ -32,6 +32,10 @@ if [[ ! $cores =~ ^[12]$ ]]; then
   cores=2
 fi
 
+# Run the flow's make on its own jobs. A parallel make above this script passes its jobserver down,
+# and the flow's floorplan step then races the rule that writes its SDC.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 orfs=(make --no-print-directory -f "$FLOW_HOME/Makefile"
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work/orfs"
   SEQ_ROOT="$root" SEQ_REPORT_DIR="$work/report" NUM_CORES="$cores")
