@@ -74,50 +74,53 @@ The benches use a lumped network with inductors of Q 15: 30.3 nH in series with 
 Results
 -------
 
-Every figure below comes from the CI run on a fresh clone of commit 6fe8636 (`bash .ci/run`). The
-Source column says whether it comes from the extracted pacore with the other blocks as schematics,
-from the model, from the sequencer's RTL or from its routed netlist.
+Every figure below comes from the CI run on a fresh clone of commit 0b0a19a (`bash .ci/run`),
+in which every leaf is simulated from its extracted layout. The Source column says whether it comes
+from the extracted leaves, from the model, from the sequencer's RTL or from its routed netlist.
+doc/drawn_leaves.rst sets these figures beside those of the schematic leaves.
 
-===================================================== =============== ============ ======= ====== ====== ========= =======
-Figure                                                Limit           tt           ss_cold ss_hot ff_hot Source    Bench
-===================================================== =============== ============ ======= ====== ====== ========= =======
-Output power, full-scale carrier (dBm)                at least -2     5.53         4.52    4.46   6.21   extracted carrier
-Output power, 8 mismatch samples (dBm)                at least -2     5.52 to 5.53                       extracted carrier
-Output power of a 0.7 tone (dBm)                                      -0.90        -2.28   -2.42  -0.09  extracted tone
-Supply power, full-scale carrier (mW)                 at most 26 (tt) 17.0         13.2    13.2   21.8   extracted carrier
-Image rejection (dBc)                                 at least 30     40.4         36.4    36.0   43.2   extracted tone
-Image rejection, 8 mismatch samples (dBc)             at least 30     34.9 to 48.3                       extracted tone
-Noise 250-450 MHz below one tap, one tone period (dB) at least 20     22.5         21.8    21.9   23.1   extracted tone
-Noise 250-450 MHz below one tap, 2^15 samples (dB)    at least 20     22.8         22.5    22.5   23.2   model     model
-Model fundamental minus transistors' (dB)             -0.5 to 0.5     0.18         0.17    0.17   0.15   model     model
-Wake-up, en to within 1 dB (ns)                       at most 30      15.8         16.1    16.1   15.6   extracted wake
-Rise to 63 % after tap enable, transistors (ns)                       1.46         1.85    1.85   1.29   extracted model
-Rise to 63 % after tap enable, model (ns)                             1.24         1.56    1.34   1.12   model     model
-Sleep current, clocks stopped (uA)                    at most 20                                  8.57   extracted sleep
-Lowest output, outp and outn (V)                                      -1.17        -1.01   -1.00  -1.29  extracted carrier
-Highest output, outp and outn (V)                                     2.34         2.05    2.03   2.57   extracted carrier
-Precharge gate side to the nearest rail (V)           at least 0.3    0.58         0.53    0.53   0.63   extracted carrier
-Set-up margin of the data to their phases (ps)                        149          68      83     196    extracted tone
-Hold margin after the phases (ps)                                     57           131     104    41     extracted tone
-Sequencer testbench failures                          0               0                                  logic     logic
-Sequencer outputs unknown after reset                 0               0                                  logic     reset
-Sequencer worst setup slack, slow and fast (ns)       at least 0      0.347                              routed    flow
-Sequencer worst hold slack, slow and fast (ns)        at least 0      0.068                              routed    flow
-Sequencer routed violations                           0               0                                  routed    flow
-===================================================== =============== ============ ======= ====== ====== ========= =======
+===================================================== ================ ============ ======= ====== ====== ========= =======
+Figure                                                Limit            tt           ss_cold ss_hot ff_hot Source    Bench
+===================================================== ================ ============ ======= ====== ====== ========= =======
+Output power, full-scale carrier (dBm)                at least -2      5.37         4.34    4.28   6.09   extracted carrier
+Output power, 8 mismatch samples (dBm)                at least -2      5.36 to 5.37                       extracted carrier
+Output power of a 0.7 tone (dBm)                                       -1.06        -4.79   -5.08  -0.22  extracted tone
+Supply power, full-scale carrier (mW)                 at most 26 (tt)  17.3         13.3    13.4   22.1   extracted carrier
+Image rejection (dBc)                                 at least 30      42.7         31.9    33.3   44.7   extracted tone
+Image rejection, 8 mismatch samples (dBc)             at least 30      35.3 to 49.0                       extracted tone
+Noise 250-450 MHz below one tap, one tone period (dB) at least 20 (tt) 22.4         17.6    17.4   23.1   extracted tone
+Noise 250-450 MHz below one tap, 2^15 samples (dB)    at least 20      22.7         22.5    22.5   23.1   model     model
+Model fundamental minus transistors' (dB)             -0.5 to 0.5      0.17         0.16    0.17   0.13   model     model
+Wake-up, en to within 1 dB (ns)                       at most 30       15.90        16.25   16.11  15.69  extracted wake
+Rise to 63 % after tap enable, transistors (ns)                        1.57         1.99    1.95   1.34   extracted model
+Rise to 63 % after tap enable, model (ns)                              1.34         1.49    1.47   1.18   model     model
+Sleep current, clocks stopped (uA)                    at most 20                                   8.71   extracted sleep
+Lowest output, outp and outn (V)                                       -1.13        -0.95   -0.94  -1.26  extracted carrier
+Highest output, outp and outn (V)                                      2.31         2.02    1.99   2.55   extracted carrier
+Precharge gate side to the nearest rail (V)           at least 0.3     0.57         0.52    0.52   0.62   extracted carrier
+Set-up margin of the data to their phases (ps)                         145          66      67     179    extracted tone
+Hold margin after the phases (ps)                                      68           93      83     45     extracted tone
+Sequencer testbench failures                          0                0                                  logic     logic
+Sequencer outputs unknown after reset                 0                0                                  logic     reset
+Sequencer worst setup slack, slow and fast (ns)       at least 0       0.347                              routed    flow
+Sequencer worst hold slack, slow and fast (ns)        at least 0       0.068                              routed    flow
+Sequencer routed violations                           0                0                                  routed    flow
+===================================================== ================ ============ ======= ====== ====== ========= =======
 
-Two more figures come from the block benches in benches/blocks, on schematics: a one-second burst
-ends 0.0002 mV (ss_cold) and 0.013 mV (ff_hot) off mid-rail, and the precharge settles from a rail
-to 10 mV from mid-rail in 4.39 us at ss_cold (benches/blocks/README.md). The model's parameters at
-each corner are in the model bench's log:
+The drawn precharge alone, on 40 unit capacitors a side, settles both outputs from a rail to 10 mV
+from mid-rail in 2.56 us at ss_cold (signoff/precharge.toml, extracted, same CI run). Two more
+figures come from the block benches in benches/blocks, on schematics: a one-second burst ends
+0.0002 mV (ss_cold) and 0.013 mV (ff_hot) off mid-rail, and the precharge with the schematic pacore
+settles from a rail to 10 mV from mid-rail in 4.39 us at ss_cold (benches/blocks/README.md). The
+model's parameters at each corner are in the model bench's log:
 
 ================================================ ======= ======= ======= =======
 Model parameter (model bench)                    tt      ss_cold ss_hot  ff_hot
 ================================================ ======= ======= ======= =======
 Series resistance of a side's drivers (ohm)      3.98    4.92    5.69    3.49
 Array capacitance of a side (fF)                 1000    1089    1088    904
-Top-plate parasitic (fF)                         47.9    54.3    55.9    47.8
-Tap enable to the first port edge (ns)           0.39    0.72    0.50    0.28
+Top-plate parasitic with the output wires (fF)   71.9    78.3    79.9    71.8
+Tap enable to the first port edge (ns)           0.50    0.65    0.63    0.34
 ================================================ ======= ======= ======= =======
 
 The wake-up figure counts from en rising 20 ps after a clk450 edge, which the synchroniser misses,
@@ -126,12 +129,14 @@ what was tried. The noise figures are not power spectral densities. The tone ben
 spectra of one tone period (71.1 ns) and refers them to the array through the network model, and
 the model compares 2^15 samples at the load, where the network weights the band, so the 26 dB
 stretch row is out of reach with these taps (design review C-20). Image rejection misses the
-project's own targets of 40 dBc at every corner and 36 dBc in 30 samples (doc/mismatch.rst).
+project's own targets of 40 dBc at every corner and 36 dBc in 30 samples (doc/mismatch.rst). At
+ss_cold and ss_hot the drawn tap slice costs 2.5 to 2.7 dB of tone power and about 4 dB of noise
+reduction on transistors against the schematic leaves (doc/drawn_leaves.rst).
 
-Sources: "extracted" is the whole circuit with pacore extracted from its layout (capacitance only)
-and the other blocks as schematics with junction areas and estimated wire loads. "model" is the
-real-number model (model/), characterised at each corner on the extracted pacore and a
-whole-circuit run in the same bench. "logic" is the sequencer's RTL in Icarus, "routed" the
+Sources: "extracted" is the whole circuit with every leaf extracted from its layout (capacitance
+only) and the top level's estimated wire loads between the leaves. "model" is the real-number model
+(model/), characterised at each corner on the extracted pacore and a whole-circuit run in the same
+bench. "logic" is the sequencer's RTL in Icarus, "routed" the
 sequencer after the OpenROAD flow. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
 ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). Mismatch rows take 8 fixed-seed samples at tt;
 doc/mismatch.rst holds 30.
@@ -142,8 +147,8 @@ tone of amplitude A sits 20 log10(A / sqrt 2) below it, 6.1 dB at the benches' A
 Curves
 ------
 
-The curves come from the run folders of the CI run of 6fe8636, drawn by `make plots` (doc/plots.py),
-and the layout picture from build/layout/pacore.gds by `make layout-plot`.
+The curves come from the run folders of the CI run of 0b0a19a, drawn by `make plots`
+(doc/plots.py), and the layout pictures from each leaf's GDS by `make layout-plot`.
 
 .. image:: tone_spectrum.png
 
@@ -157,6 +162,25 @@ through one tap of 40 units, against which the noise between the dotted lines is
 
 .. image:: pacore_layout.png
 
+pacore, 334.15 by 208.2 um: the array of 80 units and its dummies in the middle, the first stages on
+the left, the decoupling on the right.
+
+.. image:: tapslice_layout.png
+
+One tap slice, 65.80 by 15.60 um: the I flip-flop and the p side below the shared vddd rail, the Q
+flip-flop and the n side mirrored above it, and the lines that run through the column of nine.
+
+.. image:: clkbuf_layout.png
+
+The clock buffer, 65.2 by 37.12 um: seven strips side by side (clk_q, p0 to p3, clk_i, and the
+retiming latch with the sleep buffer), each with its input at the bottom and its driver at the top.
+
+.. image:: precharge_layout.png
+
+The precharge, 45.8 by 44.2 um: the transistors along the top, and below them the rhigh strips of
+the interdigitated divider, the keepers and the isolation resistors, with the capacitors drawn over
+the strips.
+
 Area
 ----
 
@@ -164,15 +188,19 @@ Area
 Block                               Area           Source
 =================================== ============== ===============================================
 pacore (drivers, array, decoupling) 69,570 um2     drawn, 334.15 by 208.2 um (signoff/pacore.toml)
+tapslice, 9 tiles                   9,283 um2      drawn, 65.80 by 15.60 um a tile (tapslice.toml)
+clkbuf                              2,420 um2      drawn, 65.2 by 37.12 um (signoff/clkbuf.toml)
+precharge                           2,024 um2      drawn, 45.8 by 44.2 um (signoff/precharge.toml)
+vddd decoupling, 30 pF              20,808 um2     estimated, not drawn
+wires between the leaves            1,030 um2      estimated, not drawn
 seq                                 2,549 um2      routed cell area, on a die of 15,252 um2 (flow)
-clkbuf, 9 tap slices, precharge     9,300 um2      estimated, not drawn
-vddd decoupling, 30 pF              20,800 um2     estimated, not drawn
 =================================== ============== ===============================================
 
-The estimate comes from `python3 doc/area_estimate.py`, which sums each MOS finger's length plus
-0.6 um by its width plus 0.6 um from the schematics, allows three times as much again for wiring,
-and adds each capacitor's and resistor's body with 1 um around it. The IP comes to about
-102,000 um2 with the sequencer's cells and 115,000 um2 with its routed die.
+The drawn areas are those that the sign-off of each leaf prints (CELL.area_um2). The estimate comes
+from `python3 doc/area_estimate.py`, which takes each capacitor of the top level with 1 um around
+it, and each estimated wire between the leaves as a 1 um track as long as its load at 0.2 fF/um.
+The IP comes to about 108,000 um2 with the sequencer's cells and 120,000 um2 with its routed die,
+before the leaves are assembled into one macro.
 
 Integration
 -----------

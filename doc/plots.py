@@ -107,7 +107,7 @@ def pout_corners(values_path, out, label):
     x = np.arange(len(CORNERS))
     transistors = [values[("pout", corner)] for corner in CORNERS]
     model = [values[("pout", corner)] + values[("agreement", corner)] for corner in CORNERS]
-    axes.bar(x - 0.2, transistors, 0.4, color="tab:blue", label="transistors (pacore extracted)")
+    axes.bar(x - 0.2, transistors, 0.4, color="tab:blue", label="transistors (every leaf extracted)")
     axes.bar(x + 0.2, model, 0.4, color="tab:orange", label="real-number model")
     axes.axhline(-2, color="tab:red", lw=1, label="limit -2 dBm")
     axes.set_xticks(x, CORNERS)

@@ -1,0 +1,99 @@
+Drawn leaves
+============
+
+Every transistor of the IP now sits in one of four drawn leaves: the clock buffer, the tap slice
+(one tile that holds both flip-flops, the complement gates and the multiplexer, nine times), pacore
+and the precharge. Each is drawn in Magic Tcl from the kit's device generators (layout/), passes
+its own sign-off of kind analog (DRC, LVS, extraction and its own row), and is simulated from its
+extraction, capacitance only, in every whole-circuit bench. The top level (cells/jinfirpa.sp)
+holds only the instances, the vddd decoupling and the estimated loads of the wires between the
+leaves, taken from the drawn sizes and the placement that the datasheet describes.
+
+Whole circuit
+-------------
+
+The table compares the whole circuit on schematic leaves with the whole circuit on drawn leaves.
+"Schematic leaves" is pacore extracted and the other leaves as schematics with estimated wire
+loads, as the datasheet of commit 6f98a33 gives them from the CI run of 6fe8636. "Drawn leaves" is
+every leaf extracted, from the CI run on a fresh clone of commit 0b0a19a. Each cell
+gives tt / ss_cold / ss_hot / ff_hot, or the range of the 8 mismatch samples at tt. The noise
+figures are estimates from the modulator's spectrum, not power spectral densities.
+
+======================================= ================ ============================= =============================
+Figure                                  Limit            Schematic leaves              Drawn leaves
+======================================= ================ ============================= =============================
+Output power, full-scale carrier (dBm)  at least -2      5.53 / 4.52 / 4.46 / 6.21     5.37 / 4.34 / 4.28 / 6.09
+Output power, 8 samples at tt (dBm)     at least -2      5.52 to 5.53                  5.36 to 5.37
+Supply power, full-scale carrier (mW)   at most 26 (tt)  17.0 / 13.2 / 13.2 / 21.8     17.3 / 13.3 / 13.4 / 22.1
+Output power of a 0.7 tone (dBm)                         -0.90 / -2.28 / -2.42 / -0.09 -1.06 / -4.79 / -5.08 / -0.22
+Image rejection (dBc)                   at least 30      40.4 / 36.4 / 36.0 / 43.2     42.7 / 31.9 / 33.3 / 44.7
+Image rejection, 8 samples at tt (dBc)  at least 30      34.9 to 48.3                  35.3 to 49.0
+Noise below one tap, tone (dB)          at least 20 (tt) 22.5 / 21.8 / 21.9 / 23.1     22.4 / 17.6 / 17.4 / 23.1
+Noise below one tap, model (dB)         at least 20      22.8 / 22.5 / 22.5 / 23.2     22.7 / 22.5 / 22.5 / 23.1
+Model minus transistors (dB)            -0.5 to 0.5      0.18 / 0.17 / 0.17 / 0.15     0.17 / 0.16 / 0.17 / 0.13
+Wake-up (ns)                            at most 30       15.8 / 16.1 / 16.1 / 15.6     15.90 / 16.25 / 16.11 / 15.69
+Rise after tap enable, transistors (ns)                  1.46 / 1.85 / 1.85 / 1.29     1.57 / 1.99 / 1.95 / 1.34
+Rise after tap enable, model (ns)                        1.24 / 1.56 / 1.34 / 1.12     1.34 / 1.49 / 1.47 / 1.18
+Sleep current, ff_hot (uA)              at most 20       8.57                          8.71
+Lowest output, outp and outn (V)                         -1.17 / -1.01 / -1.00 / -1.29 -1.13 / -0.95 / -0.94 / -1.26
+Highest output, outp and outn (V)                        2.34 / 2.05 / 2.03 / 2.57     2.31 / 2.02 / 1.99 / 2.55
+Gate side to the nearest rail (V)       at least 0.3     0.58 / 0.53 / 0.53 / 0.63     0.57 / 0.52 / 0.52 / 0.62
+Set-up margin, worse of I and Q (ps)                     149 / 68 / 83 / 196           145 / 66 / 67 / 179
+Hold margin, worse of I and Q (ps)                       57 / 131 / 104 / 41           68 / 93 / 83 / 45
+======================================= ================ ============================= =============================
+
+Every locked row holds on the drawn leaves, and the table of the sign-off now reads "met" on every
+whole-circuit row where it read "met on the schematic".
+
+The layout costs these:
+
+- Output power falls 0.12 to 0.18 dB at every corner. The top level now carries an estimated 24 fF
+  of wire from the precharge to each of pacore's output buses, which detunes the network a little
+  (design failure note "The model without the top level's output wires").
+- At ss_cold and ss_hot the drawn tap slice narrows a lone one-slot pulse at its outputs, so the
+  0.7 tone loses 2.5 to 2.7 dB, the noise below one tap on transistors falls from about 21.8 dB to
+  17.5 dB, and image rejection falls to 31.9 and 33.3 dBc. The locked rows still hold there: the
+  image row needs 30 dBc, the noise row on transistors applies at tt, and the model's noise row
+  holds at every corner. The cause and the wiring still to be changed are in the design failure
+  note "Runts at the slow corners from the drawn NAND4 outputs of the tap slice". The project's
+  own goal of 40 dBc of image rejection at every corner was already missed on the schematic
+  leaves, and the slow corners now miss it by more.
+- The data reach the NAND inputs later, because the drawn tap slice's qb inverters and pass gates
+  drive about 10 fF of wire each. The set-up margin at ss_hot falls from 83 to 67 ps, and the hold
+  margin rises at tt (57 to 68 ps) and ff_hot (41 to 45 ps).
+- The wake-up grows by about 0.1 ns, at most 0.15 ns (ss_cold).
+
+Image rejection at tt improves on the drawn leaves, from 40.4 to 42.7 dBc without mismatch, and
+the worst of the 8 samples from 34.9 to 35.3 dBc. The clock gates' stacks were split in reversed
+order for the drawn clock buffer (design failure note "Phase widths set by the clock gates' stack
+order"), and the tap slice's sizes changed with its drawing. No run separates the two. The
+30-sample table on the drawn leaves is in doc/mismatch.rst.
+
+Leaves
+------
+
+Each leaf's own rows, on its schematic and on its extraction:
+
+========================================= ============ ================================ ================================
+Leaf and row                              Limit        Schematic                        Extracted
+========================================= ============ ================================ ================================
+clkbuf, spread of the phases' widths (ps) at most 2    0.05 / 0.13 / 0.15 / 0.04        0.45 / 0.80 / 0.91 / 0.47
+tapslice, set-up to the slot (ps)         at least 66  159.9 / 114.8 / 122.6 / 191.5    136.9 / 76.6 / 76.5 / 176.4
+tapslice, rfp to rfn crossing (ps)        at most 10   5.3 / 8.3 / 5.6 / 2.5            3.6 / 6.9 / 7.9 / 1.0
+tapslice, narrowest pulse (ps, stretch)   at least 139 265.2 / 247.5 / 248.6 / 264.9    266.1 / 230.4 / 217.3 / 265.9
+precharge, settling from a rail (ns)      at most 4550 1531.5 / 2558.1 / 1811.9 / 915.9 1534.4 / 2561.9 / 1814.5 / 918.3
+pacore, output power of the core (dBm)    at least 1   not run                          5.60 / 4.63 / 4.56 / 6.26
+========================================= ============ ================================ ================================
+
+Each cell gives tt / ss_cold / ss_hot / ff_hot. The extracted figures come from the leaves' own
+configurations in the same CI run. The schematic figures come from `signoff sim
+signoff/LEAF.toml BENCH --corner CORNER --schematic` on the schematics as committed (the tap
+slice's with its 1.17 um NAND4 pull-ups, sized for its drawn wire). pacore was drawn before this
+step, and its schematic row was not run again.
+
+The clock buffer's drawn wiring slows its phases (ph0 to p0 in 307 ps at tt against 262 ps on the
+schematic) and lengthens the lead of clk_i over p1 (64.5 ps against 46.5 ps), which its own bench
+prints beside the row. The design failure notes "Phase widths set by the clock gates' stack
+order", "Clock stopped at ss by the gate bus wiring", "Set-up lost on the drawn data lines of the
+tap slice", "Runts at the slow corners from the drawn NAND4 outputs of the tap slice" and
+"Precharge extraction that never finished" record what the drawing first got wrong.
