@@ -29,41 +29,59 @@ rules, results with the source and run of every figure, the main curves, area an
 
 ## Status
 
-The CI run on a fresh clone of commit 6fe8636 ended its sign-off with SIGNOFF PASS for both
-configurations, signoff/jinfirpa.toml and signoff/pacore.toml, and signoff/pending holds no open
-item. That run's .ci/run then stopped with exit status 1 where it printed the empty pending list.
-Commit 694c572 mended the script, and .ci/run on a fresh clone of it with an empty HOME passed in
-63 minutes, with the same table and both verdicts SIGNOFF PASS. The worst corner of each binding
-row:
+Every leaf is drawn: the clock buffer, the tap slice, pacore and the precharge. The CI run on a
+fresh clone of commit 0b0a19a, with an empty HOME, ran `make` and `make test` and ended
+with SIGNOFF PASS for all five configurations (jinfirpa, clkbuf, tapslice, pacore and precharge),
+and signoff/pending holds no open item. Every whole-circuit row was judged on the extracted leaves,
+so the sign-off's table reads "met" where it read "met on the schematic". The worst corner of each
+binding row:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Output power, full-scale carrier | at least -2 dBm | 4.46 dBm | ss_hot | extracted pacore, rest schematic |
-| Supply power at full scale | at most 26 mW | 17.0 mW | tt | extracted pacore, rest schematic |
-| Wake-up | at most 30 ns | 16.1 ns | ss_cold | extracted pacore, rest schematic |
-| Sleep current | at most 20 uA | 8.57 uA | ff_hot | extracted pacore, rest schematic |
-| Image rejection, 8 mismatch samples | at least 30 dBc | 34.9 dBc | tt, sample 1 | extracted pacore, rest schematic |
+| Output power, full-scale carrier | at least -2 dBm | 4.28 dBm | ss_hot | extracted |
+| Supply power at full scale | at most 26 mW | 17.3 mW | tt | extracted |
+| Wake-up | at most 30 ns | 16.25 ns | ss_cold | extracted |
+| Sleep current | at most 20 uA | 8.71 uA | ff_hot | extracted |
+| Image rejection, 8 mismatch samples | at least 30 dBc | 35.3 dBc | tt, sample 6 | extracted |
+| Image rejection without mismatch | at least 30 dBc | 31.9 dBc | ss_cold | extracted |
 | Noise 250 to 450 MHz below one tap | at least 20 dB | 22.5 dB | ss_cold | model |
-| Model fundamental minus transistors' | within 0.5 dB | 0.18 dB | tt | model against extracted |
+| Model fundamental minus transistors' | within 0.5 dB | 0.17 dB | tt | model against extracted |
 
-The stretch rows give +5.53 dBm at tt (at least +2, met) and 22.5 dB of noise reduction (26 dB
-wanted, missed; design review C-20). The project's own goals that are not met are a wake-up of
-15 ns (doc/wake_up.rst), image rejection of 40 dBc at every corner and 36 dBc in 30 samples
-(doc/mismatch.rst), and a CI time of 30 to 40 minutes (below).
+"Extracted" means the whole circuit with every leaf simulated from its extracted layout. The
+stretch rows give +5.37 dBm at tt (at least +2, met) and 22.5 dB of noise reduction (26 dB wanted,
+missed, design review C-20). doc/drawn_leaves.rst sets every row and the slot margins on the drawn
+leaves beside the schematic leaves. The layout costs 0.12 to 0.18 dB of output power, and at the
+slow corners the drawn tap slice costs 2.5 to 2.7 dB of tone power and about 4 dB of noise
+reduction on transistors. The project's own goals that are not met are a wake-up of 15 ns
+(doc/wake_up.rst), image rejection of 40 dBc at every corner and 36 dBc in 30 samples
+(doc/mismatch.rst: 34.8 dBc in the worst of 30 samples on the drawn leaves), and a CI time of 30 to
+40 minutes (below).
 
 ## Verification
 
-`make test` runs the unit tests, draws pacore, and runs `signoff run` on signoff/jinfirpa.toml (every
-locked row, kind models) and signoff/pacore.toml (the drawn core: DRC, LVS, LEF, extraction and its
-own output-power row). The whole-circuit benches simulate pacore extracted from its layout
-(capacitance only) and the other blocks as schematics with junction areas and estimated wire
-loads.
+`make test` runs the unit tests, draws the four leaves, and runs `signoff run` on every
+configuration at once: signoff/jinfirpa.toml (every locked row, kind models) and one configuration
+of kind analog for each drawn leaf (DRC, LVS, extraction and a row on that block alone). The
+whole-circuit benches simulate every leaf extracted from its layout (capacitance only). The top
+level, cells/jinfirpa.sp, holds only the instances, the vddd decoupling and the estimated loads of
+the wires between the leaves.
+
+| Leaf | Configuration | Its own row |
+|---|---|---|
+| clkbuf | signoff/clkbuf.toml | Spread of the four phases' pulse widths at the slices' load, at most 2 ps |
+| tapslice | signoff/tapslice.toml | Set-up of the data to its slot, at least 66 ps, and the rfp to rfn crossing, at most 10 ps |
+| pacore | signoff/pacore.toml | Output power of the core alone, at least +1 dBm |
+| precharge | signoff/precharge.toml | Settling of both outputs from a rail to within 10 mV of mid-rail, at most 4.55 us |
+
+The tap slice is one drawn tile that holds both flip-flops (cells/tspc_ff.sp), the complement gates
+and the multiplexer (cells/upmux.sp), so it is listed in place of those two, with the three files
+as its schematic.
 
 | Bench | What it runs | Rows |
 |---|---|---|
 | carrier | Whole circuit, full-scale carrier (constant I and Q streams), 30.5 ns | pout, pout_mismatch, pout_stretch, supply_power |
 | tone | Whole circuit, 0.7 DSM tone at 14.06 MHz, one tone period after settling | image, function, function_typ |
-| wake | Whole circuit with the sequencer in d_cosim, 1.4 us of sleep, then en | wake |
+| wake | Whole circuit with the sequencer in d_cosim, 1.3 us of sleep, then en | wake |
 | sleep | Whole circuit, clocks stopped, 20 us | sleep_current |
 | model | Characterises the real-number model on the extracted pacore and a whole-circuit run, then runs it in Verilator | noise, noise_stretch, agreement |
 | logic, reset | The sequencer's testbench and reset test in Icarus (rtl/README.md) | logic_bench, logic_reset |
@@ -72,7 +90,8 @@ loads.
 Three planted faults are patches that the sign-off applies to a copy of the project: the n side of
 the array on the p-side tap lines (row pout must fail), tap 3's lines swapped at the array (row
 noise), and tap_en raised with the precharge still on (row logic_bench). pacore's configuration
-has a fourth, a column of top plates left off the output bus, which LVS must catch.
+has a fourth, a column of top plates left off the output bus, and the clock buffer's a fifth, p1
+and p2 crossed where they leave the block. LVS must catch both.
 
 ## Real-number model
 
@@ -89,7 +108,7 @@ model/characterise.py takes the parameters at each corner in the model bench:
 | Parameter | From |
 |---|---|
 | Each port's capacitance | Steps of one port after another on the extracted pacore with both outputs floating, scaled by the top plate's capacitance at 300 MHz |
-| Top-plate parasitic | The rest of the top plate's capacitance at 300 MHz |
+| Top-plate parasitic | The rest of the top plate's capacitance at 300 MHz, plus the top level's wires on the outputs |
 | Branch resistance | Real part of the branch impedance at 900 MHz, with the ports held low and high (mean of both) |
 | Each port's stream delay, inversion and sleep level | A whole-circuit run with random streams for 8 ns, decoded slot by slot on the nets at pacore's ports |
 | Tap enable latency | The same run: tap enable to the first port that leaves its sleep level |
@@ -103,22 +122,38 @@ rise_transistors_ns). It does not run the sequencer.
 
 ## CPU time
 
-Each simulation is one ngspice thread. In the CI run of 6fe8636, on eight cores with the machine to
-itself, a run on the extracted pacore took about 4 minutes for the carrier, 10 to 12 for the tone,
-22 to 25 for wake-up and 26 for sleep, and the model bench 6 minutes a corner (its whole-circuit
-run about 5, the model in Verilator under a minute). The flow took 2 minutes and the sequencer's
-tests seconds. The whole .ci/run took 62 minutes: 46 for the sign-off's rows, 12 for the three
-planted faults of signoff/jinfirpa.toml (the model's fault reruns the model bench at four corners),
-and the rest for the unit tests, the layout and pacore's own sign-off. The aim of 30 to 40 minutes
-is not reached. The sign-off starts the runs in the order of the locked rows, so the wake and sleep
-runs start 4 to 8 minutes in and the model benches after the last tone runs, 36 minutes in. No
-record was shortened to save time.
+Each simulation is one ngspice thread. In the CI run of 0b0a19a on eight cores, with every leaf
+extracted, a carrier run took 3.7 to 4.9 minutes, a tone run 13.0 to 15.9, a wake run 7.1 to 8.0,
+the sleep run 8.0 and the model bench 7.1 a corner (wall time of each run with the machine full,
+about its CPU time). The flow took 1.7 minutes and the sequencer's tests seconds. The five
+configurations run at once, and the four leaves' own sign-offs (DRC, LVS, extraction and their
+rows at four corners) took about 3 to 4 minutes each beside the whole circuit's. The whole .ci/run
+took 58 minutes with an empty HOME: about 4 for `make` (the layouts and the carrier at tt), 1 for
+the unit tests and 54 for the sign-off, whose last 15 were the three planted faults of
+signoff/jinfirpa.toml (the model's fault reruns the model bench at four corners). The aim of 30 to
+40 minutes is not reached. No record was shortened to save time.
 
-A profile of the wake run at tt on the schematic core shows where its time goes: the first 450 ns
-(reset and the running clk450) took 174 s, the 930 ns of sleep with every clock stopped 46 s, and
-the last 70 ns, in which the clocks restart and the burst begins, about 910 s. A smaller largest
-step (20, 50 or 100 ps in place of 500 ps) made the sleep stretch cost more than it saved, so the
-deck keeps 500 ps.
+The wake and sleep runs were cut from about 20 CPU minutes each to about 7 without shortening
+any record. Each step below was measured with `signoff sim signoff/jinfirpa.toml BENCH --corner tt
+--samples 0` on the circuit of commit 6f98a33 (extracted pacore, the other leaves schematic), with
+five to seven other simulations on the eight cores, as user CPU time:
+
+| Change | Wake (s) | Sleep (s) |
+|---|---|---|
+| None (6f98a33) | 1198 | 1176 |
+| ngspice keeps its truncation tolerance of 7 beside the sequencer's bridges, the largest step is 5 ns (wake) and 200 ns (sleep), clk450 stops 40 cycles after reset release | 560 | 583 |
+| The benches' sequencer holds reset for 8 cycles, not 32, and clk450 stops 16 cycles after release | 516 | 495 |
+| Every clock restarts 3 carrier periods before en, not 9, and clk450 starts at reset release | 432 | 416 |
+
+The figures stayed the same to the printed digit: a wake-up of 15.764 ns and a sleep current of
+2.2441 uA at tt. The bridges of XSPICE cut ngspice's truncation tolerance from 7 to 1 for the
+whole circuit, which tripled the time steps in a burst (about 20 s of CPU a nanosecond against
+6 s). That tolerance does not touch the sequencer's event timing, and the carrier and tone
+benches always ran with 7. Before these changes, a profile of the wake run showed the 300 ns of
+reset with clk450 running taking about 240 s and the 1.1 us of sleep about 75 s. The tolerance did
+not speed the reset stretch, whose cost is the time steps that every clk450 edge forces, so only
+fewer edges helped there. A smaller largest step (20, 50 or 100 ps in place of 500 ps), tried
+earlier, made the sleep stretch cost more than it saved.
 
 ## Use
 
@@ -128,12 +163,12 @@ $FLOW_HOME, KLayout, Python 3 with numpy and pytest, and `signoff`, the project'
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the stimuli and the sequencer library, runs the full-scale carrier at typical and prints its output power |
-| `make test` | Runs the unit tests, draws pacore and then runs `signoff run` on every configuration in signoff/ (what CI runs) |
+| `make` | Builds the stimuli and the sequencer library, draws the leaves, runs the full-scale carrier at typical on the extracted leaves and prints its output power |
+| `make test` | Runs the unit tests, draws the leaves and then runs `signoff run` on every configuration in signoff/ at once (CI runs `make` and then this) |
 
 `make plots PLOT_RUNS=DIR PLOT_LABEL=TEXT` redraws the datasheet's curves from a sign-off run's
-folders with doc/plots.py (it needs matplotlib), and `python3 doc/area_estimate.py` prints the
-area estimate of the blocks that are not drawn. `make mismatch` runs 30 fixed-seed samples of the tone and the carrier at tt outside CI and writes
+folders with doc/plots.py (it needs matplotlib), `make layout-plot` redraws the leaves' pictures,
+and `python3 doc/area_estimate.py` prints the area estimate of the top level between the leaves. `make mismatch` runs 30 fixed-seed samples of the tone and the carrier at tt outside CI and writes
 their table into doc/mismatch.rst. `benches/blocks/crossed.sh` runs the block benches at the nine
 crossed corners of doc/crossed_corners.rst.
 
@@ -145,13 +180,13 @@ that everything that failed is on the list in signoff/pending, which CI prints. 
 
 | Folder | Contents |
 |---|---|
-| cells/ | One subcircuit a file: the leaves clkbuf, tspc_ff, upmux, pacore, precharge, and the levels tapslice and jinfirpa. clkbuf also buffers sleep, the inverse of clk_en, for the flip-flops' clamps |
+| cells/ | One subcircuit a file: the leaves clkbuf, tapslice (with tspc_ff and upmux inside), pacore and precharge, and the top level jinfirpa. clkbuf also buffers sleep, the inverse of clk_en, for the flip-flops' clamps |
 | benches/ | The carrier, tone, wake and sleep decks, their harness (package, matching network, load) and the sequencer's d_cosim lines; benches/blocks/ holds the blocks' own design benches |
 | rtl/, tb/ | The sequencer, its d_cosim wrapper, its testbench, reset test and smoke deck |
 | flow/ | The sequencer's OpenROAD flow: configuration, constraints, run script and report reader |
 | model/ | The real-number model, its bench and its characterisation |
 | benchlib/ | The benches' Python library: the modulator, the stimulus writer, the network model and the spectrum and timing measures |
-| layout/ | The Magic Tcl script that draws pacore, and the script that draws its picture |
-| signoff/ | The sign-off configurations of the whole circuit (jinfirpa.toml) and of the drawn pacore (pacore.toml), the locked limits and the pending list |
+| layout/ | One Magic Tcl script for each leaf, the drawing procedures that they share, the step that adds the rhigh marks to the precharge, and the script that draws a layout's picture |
+| signoff/ | The sign-off configurations of the whole circuit (jinfirpa.toml) and of each drawn leaf, the locked limits and the pending list |
 | tests/ | Unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | The datasheet and its curves, the design review, the wake-up attempts, the mismatch and crossed-corner results, and the notes on design failures |
