@@ -72,21 +72,18 @@ build/layout/pacore.gds: layout/pacore.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pacore.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 
+# the precharge's rhigh marks, which Magic does not write
+LAYOUT_POST_precharge := layout/rhigh_marks.py
+
 # each leaf in a folder of its own, because Magic names the generated devices alike in every script
 define leaf_layout
-build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/draw.tcl
+build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/draw.tcl $(LAYOUT_POST_$(1))
 	mkdir -p $$(@D) && rm -f $$@
 	magic -dnull -noconsole -rcfile $$(MAGICRC) layout/$(1).tcl < /dev/null > $$(@D)/magic.log 2>&1
 	test -f $$@ || { tail -20 $$(@D)/magic.log; exit 1; }
+	$(if $(LAYOUT_POST_$(1)),$$(PYTHON_KLAYOUT) $(LAYOUT_POST_$(1)) $$@ || { rm -f $$@; exit 1; })
 endef
-$(foreach leaf,$(filter-out precharge,$(LEAVES)),$(eval $(call leaf_layout,$(leaf))))
-
-# precharge, then the rhigh marks that Magic does not write
-build/layout/precharge/precharge.gds: layout/precharge.tcl layout/draw.tcl layout/rhigh_marks.py
-	mkdir -p $(@D) && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/precharge.tcl < /dev/null > $(@D)/magic.log 2>&1
-	test -f $@ || { tail -20 $(@D)/magic.log; exit 1; }
-	$(PYTHON_KLAYOUT) layout/rhigh_marks.py $@ || { rm -f $@; exit 1; }
+$(foreach leaf,$(LEAVES),$(eval $(call leaf_layout,$(leaf))))
 
 layout-plot: doc/pacore_layout.png $(foreach leaf,$(LEAVES),doc/$(leaf)_layout.png)
 
