@@ -49,15 +49,15 @@ xtapp9 rfp9 vss cparasitic c=8.6f
 xtapn9 rfn9 vss cparasitic c=8.6f
 
 * phase lines, clkbuf edge to the first slice
-* Each runs 20 um up and across from its clkbuf pin to its track in the slices, at 0.2 fF/um.
-* Their run through the stack is drawn inside each slice.
-xwire_p0 p0 vss cparasitic c=5.1f  $ 5.6 um across
-xwire_p1 p1 vss cparasitic c=4.1f  $ 0.6 um across
-xwire_p2 p2 vss cparasitic c=5.4f  $ 6.8 um across
-xwire_p3 p3 vss cparasitic c=6.6f  $ 13 um across
-xwire_clk_i clk_i vss cparasitic c=13.2f  $ 46 um across
-xwire_clk_q clk_q vss cparasitic c=4.3f  $ 1.3 um across
-xwire_sleep sleep vss cparasitic c=13.8f  $ 49 um across
+* Each clkbuf pin stands straight below its track in the slices, so each line runs 20 um up from
+* its pin to its track, at 0.2 fF/um. Their run through the stack is drawn inside each slice.
+xwire_p0 p0 vss cparasitic c=4.0f  $ 0 um across
+xwire_p1 p1 vss cparasitic c=4.0f  $ 0 um across
+xwire_p2 p2 vss cparasitic c=4.0f  $ 0 um across
+xwire_p3 p3 vss cparasitic c=4.0f  $ 0 um across
+xwire_clk_i clk_i vss cparasitic c=4.0f  $ 0 um across
+xwire_clk_q clk_q vss cparasitic c=4.0f  $ 0 um across
+xwire_sleep sleep vss cparasitic c=4.0f  $ 0 um across
 
 * precharge to pacore's output buses
 * The precharge stands beside pacore at mid-height with its output edge turned to the array, so

@@ -172,8 +172,10 @@ flip-flop and the n side mirrored above it, and the lines that run through the c
 
 .. image:: clkbuf_layout.png
 
-The clock buffer, 65.2 by 37.12 um: seven strips side by side (clk_q, p0 to p3, clk_i, and the
+The clock buffer, 65.2 by 49.57 um: seven strips side by side (clk_q, p0 to p3, clk_i, and the
 retiming latch with the sleep buffer), each with its input at the bottom and its driver at the top.
+Above them the output fan brings each line to the x of its track in the slices, in Metal5 between
+vss shields. Every phase line runs the same length across, and so do both clocks.
 
 .. image:: precharge_layout.png
 
@@ -189,17 +191,17 @@ Block                               Area           Source
 =================================== ============== ===============================================
 pacore (drivers, array, decoupling) 69,570 um2     drawn, 334.15 by 208.2 um (signoff/pacore.toml)
 tapslice, 9 tiles                   9,283 um2      drawn, 65.80 by 15.60 um a tile (tapslice.toml)
-clkbuf                              2,420 um2      drawn, 65.2 by 37.12 um (signoff/clkbuf.toml)
+clkbuf                              3,232 um2      drawn, 65.2 by 49.57 um (signoff/clkbuf.toml)
 precharge                           2,024 um2      drawn, 45.8 by 44.2 um (signoff/precharge.toml)
 vddd decoupling, 30 pF              20,808 um2     estimated, not drawn
-wires between the leaves            1,030 um2      estimated, not drawn
+wires between the leaves            908 um2        estimated, not drawn
 seq                                 2,549 um2      routed cell area, on a die of 15,252 um2 (flow)
 =================================== ============== ===============================================
 
 The drawn areas are those that the sign-off of each leaf prints (CELL.area_um2). The estimate comes
 from `python3 doc/area_estimate.py`, which takes each capacitor of the top level with 1 um around
 it, and each estimated wire between the leaves as a 1 um track as long as its load at 0.2 fF/um.
-The IP comes to about 108,000 um2 with the sequencer's cells and 120,000 um2 with its routed die,
+The IP comes to about 108,000 um2 with the sequencer's cells and 121,000 um2 with its routed die,
 before the leaves are assembled into one macro.
 
 Integration
@@ -212,7 +214,9 @@ placement:
 
 - The nine tap slices abut in a column, slice 1 at the bottom, with p0 to p3, clk_i, clk_q,
   sleep, tap_en and the supplies running straight through them.
-- The clock buffer sits below the column, with its outputs on its top edge.
+- The clock buffer sits below the column with its outputs on its top edge, its left edge
+  22.425 um left of the column's, so that each output stands straight below its track and runs
+  20 um up into the stack. tap_en and the slices' supply straps pass to its right.
 - pacore stands to the right of the column, with tap k's pins in its row k.
 - The precharge stands beside pacore at mid-height, with its outputs turned to the array.
 
@@ -235,8 +239,9 @@ tapslice vss, vddd       Metal4 straps   through the tile, 58.95 and 61.70 um in
 tapslice idle            Metal4          centre rail, 42.65 um in
 clkbuf ph0 to ph3        Metal3          bottom edge, 17.7 to 45.3 um in
 clkbuf clk_en            Metal3          bottom edge, 57.7 um in
-clkbuf clk_q, p0 to p3   Metal3, 1 um    top edge, 3.3 and 12.5 to 40.1 um in
-clkbuf clk_i, sleep      Metal3, 1 um    top edge, 49.3 and 58.5 um in
+clkbuf clk_i, clk_q      Metal4, 0.4 um  top edge, 25.575 and 27.075 um in
+clkbuf sleep             Metal4, 0.4 um  top edge, 31.575 um in
+clkbuf p0 to p3          Metal4, 0.4 um  top edge, 40.575 to 49.575 um in
 clkbuf vss, vddd         Metal2 straps   left edge
 precharge outp, outn     Metal2          bottom edge, 2.4 and 43.4 um in
 precharge pre_en, div_en Metal2          top edge, 25.0 and 20.2 um in

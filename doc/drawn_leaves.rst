@@ -77,7 +77,7 @@ Each leaf's own rows, on its schematic and on its extraction:
 ========================================= ============ ================================ ================================
 Leaf and row                              Limit        Schematic                        Extracted
 ========================================= ============ ================================ ================================
-clkbuf, spread of the phases' widths (ps) at most 2    0.05 / 0.13 / 0.15 / 0.04        0.45 / 0.80 / 0.91 / 0.47
+clkbuf, spread of the phases' widths (ps) at most 2    0.05 / 0.13 / 0.15 / 0.04        0.55 / 0.88 / 1.02 / 0.48
 tapslice, set-up to the slot (ps)         at least 66  159.9 / 114.8 / 122.6 / 191.5    136.9 / 76.6 / 76.5 / 176.4
 tapslice, rfp to rfn crossing (ps)        at most 10   5.3 / 8.3 / 5.6 / 2.5            3.6 / 6.9 / 7.9 / 1.0
 tapslice, narrowest pulse (ps, stretch)   at least 139 265.2 / 247.5 / 248.6 / 264.9    266.1 / 230.4 / 217.3 / 265.9
@@ -86,14 +86,59 @@ pacore, output power of the core (dBm)    at least 1   not run                  
 ========================================= ============ ================================ ================================
 
 Each cell gives tt / ss_cold / ss_hot / ff_hot. The extracted figures come from the leaves' own
-configurations in the same CI run. The schematic figures come from `signoff sim
+configurations in the same CI run, except the clock buffer's, which come from `signoff run
+signoff/clkbuf.toml` on the block with its output fan (below). The CI run gave 0.45 / 0.80 / 0.91
+/ 0.47 ps on the block before the fan. The schematic figures come from `signoff sim
 signoff/LEAF.toml BENCH --corner CORNER --schematic` on the schematics as committed (the tap
 slice's with its 1.17 um NAND4 pull-ups, sized for its drawn wire). pacore was drawn before this
 step, and its schematic row was not run again.
 
-The clock buffer's drawn wiring slows its phases (ph0 to p0 in 307 ps at tt against 262 ps on the
-schematic) and lengthens the lead of clk_i over p1 (64.5 ps against 46.5 ps), which its own bench
-prints beside the row. The design failure notes "Phase widths set by the clock gates' stack
-order", "Clock stopped at ss by the gate bus wiring", "Set-up lost on the drawn data lines of the
-tap slice", "Runts at the slow corners from the drawn NAND4 outputs of the tap slice" and
-"Precharge extraction that never finished" record what the drawing first got wrong.
+The clock buffer's drawn wiring slows its phases (ph0 to p0 in 309 ps at tt against 262 ps on the
+schematic) and lengthens the lead of clk_i over p1 (64.8 ps against 46.5 ps), which its own bench
+prints beside the row. Before the output fan the extracted block gave 307 ps and 64.5 ps.
+
+The clock buffer's outputs leave its top edge straight below the slices' tracks and in their order,
+so every line from the clock buffer to the stack is the same 20 um of estimated wire, 4.0 fF in
+cells/jinfirpa.sp. The fan inside the block carries each line across to its track, and the shorter
+phase lines are padded to p0's length, so that the four phase lines carry the same wire and so do
+both clocks. The wiring of each line, in fF, is the sum of the extracted capacitors that touch it,
+from `signoff extract signoff/clkbuf.toml` on the block of commit e12941b and from the run of the
+table above with the fan. The top level's figures are the estimates of cells/jinfirpa.sp.
+
+====== ============= ============= ================= ================= =========== ===========
+Line   Block, before Block, now    Top level, before Top level, now    Sum, before Sum, now
+====== ============= ============= ================= ================= =========== ===========
+p0     7.48          14.82         5.1               4.0               12.58       18.82
+p1     7.48          14.85         4.1               4.0               11.58       18.85
+p2     7.48          14.92         5.4               4.0               12.88       18.92
+p3     7.47          14.96         6.6               4.0               14.07       18.96
+clk_i  7.15          13.88         13.2              4.0               20.35       17.88
+clk_q  7.27          13.70         4.3               4.0               11.57       17.70
+sleep  2.05          9.19          13.8              4.0               15.85       13.19
+====== ============= ============= ================= ================= =========== ===========
+
+The phase lines now differ by 0.14 fF and the clocks by 0.18 fF, where they differed by 2.5 fF and
+8.8 fF. Each phase line carries 4.9 to 7.3 fF more than before and clk_q 6.1 fF more, while clk_i
+carries 2.5 fF less. The tone at ss_cold (`signoff sim signoff/jinfirpa.toml tone --corner ss_cold
+--samples 0`, every leaf extracted) was run on commit e12941b and on the same commit with the fan
+and the top level's new wire estimates:
+
+================================= ================ ================
+Figure at ss_cold                 Before the fan   With the fan
+================================= ================ ================
+Set-up of the I line (ps)         66.05            67.85
+Set-up of the Q line (ps)         79.91            76.29
+Hold of the I line (ps)           110.15           102.78
+Hold of the Q line (ps)           93.41            91.75
+Image rejection (dBc)             31.88            31.97
+Noise below one tap (dB)          17.63            17.45
+================================= ================ ================
+
+Equal clock lines close 5.4 ps of the 13.9 ps between the I and Q set-up, and the image does not
+move. The 8.4 ps that remain do not come from the wire between the clock buffer and the stack,
+which is now the same on both clocks.
+
+The design failure notes "Phase widths set by the clock gates' stack order", "Clock stopped at ss
+by the gate bus wiring", "Clock lines out of the slices' track order", "Set-up lost on the drawn
+data lines of the tap slice", "Runts at the slow corners from the drawn NAND4 outputs of the tap
+slice" and "Precharge extraction that never finished" record what the drawing first got wrong.

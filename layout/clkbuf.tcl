@@ -424,7 +424,6 @@ crossing $cross_ph2b [list [list 3 1.05] [list $misc 0.5]]
 # supply straps across the rail ends, vss outer and vddd inner, at both ends
 set left_edge [expr {[top_x 0 $strip_height] - 1.0}]
 set right_edge [expr {$strip_x([expr {$strip_count - 1}]) + 1.0}]
-set block_top [expr {[top_y $strip_end] + 3.2}]
 foreach {net local} [list vss -2.2 vddd -1.0 vddd [expr {$strip_end + 1.0}] vss [expr {$strip_end + 2.2}]] {
     set y [top_y $local]
     draw_box m2 $left_edge [expr {$y - 0.4}] $right_edge [expr {$y + 0.4}]
@@ -447,12 +446,127 @@ set x [top_x $misc 6.5]
 draw_box m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [top_y 0.1]
 label_port clk_en m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5
 
-# outputs leave through the top edge in Metal3
+# outputs
+
+# The tap slices' Metal4 tracks, x within a tile. Each output leaves the top edge straight below
+# its track, in Metal4 like the track.
+set slice_tracks {clk_i 3.15 clk_q 4.65 sleep 9.15 p0 18.15 p1 21.15 p2 24.15 p3 27.15}
+
+# Each driver's plate carries a riser in Metal4 up to the fan above the supply straps, where a
+# Metal5 line runs across to the output's own track.
 set out_middle [expr {([lindex $out_tracks 0] + [lindex $out_tracks end]) / 2.0}]
 foreach strip {0 1 2 3 4 5 6} name {clk_q p0 p1 p2 p3 clk_i sleep} {
-    set x [top_x $strip $out_middle]
-    draw_box m3 [expr {$x - 0.5}] [top_y [expr {$strip_end - 1.0}]] [expr {$x + 0.5}] $block_top
-    label_port $name m3 [expr {$x - 0.5}] [expr {$block_top - 1}] [expr {$x + 0.5}] $block_top
+    set riser($name) [top_x $strip $out_middle]
+}
+
+# Place the column so that the midpoint of the two clock risers stands over the midpoint of the
+# two clock tracks. clk_q then runs right and clk_i left by the same length.
+set slice_left [expr {($riser(clk_q) + $riser(clk_i) - [dict get $slice_tracks clk_q] - [dict get $slice_tracks clk_i]) / 2.0}]
+set slice_left [expr {round($slice_left / 0.005) * 0.005}]
+dict for {name x} $slice_tracks {
+    set target($name) [expr {$slice_left + $x}]
+}
+
+# Pad the shorter lines of each matched group to its longest with a stub beyond the riser, so that
+# every phase line carries the same wire and so do both clocks.
+foreach group {{p0 p1 p2 p3} {clk_i clk_q} {sleep}} {
+    set longest 0
+    foreach name $group {
+        set longest [expr {max($longest, abs($target($name) - $riser($name)))}]
+    }
+    foreach name $group {
+        set stub($name) [expr {$longest - abs($target($name) - $riser($name))}]
+    }
+}
+
+# Fan levels bottom to top, each between two vss shields. A riser that stands near another line's
+# track must end below that track's level: clk_i's riser under p3's and p3's under p0's.
+set fan_order {clk_i p3 p2 p1 p0 clk_q sleep}
+set line_width 0.4
+set shield_width 0.3
+
+# Keep 0.5 um to the shields. At 0.35 um each phase line carried 2.2 fF more.
+set fan_gap 0.5
+set level_pitch [expr {$shield_width + $line_width + 2 * $fan_gap}]
+set fan_bottom [expr {[top_y [expr {$strip_end + 2.2}]] + 0.4}]
+proc shield_y {index} {
+    return [expr {$::fan_bottom + 0.5 + $index * $::level_pitch}]
+}
+set index 0
+foreach name $fan_order {
+    set level($name) [expr {[shield_y $index] + $level_pitch / 2.0}]
+    incr index
+}
+set shield_count [expr {$index + 1}]
+set block_top [expr {[shield_y [expr {$shield_count - 1}]] + $shield_width / 2.0 + 0.5}]
+
+# Draw each line: vias from the plate, riser, Metal5 run with its stub, and the vertical to the top
+# edge. Each corner carries two via4 on a short Metal4 foot along the run.
+set plate_top [top_y [expr {$strip_end + 0.15}]]
+set half [expr {$line_width / 2.0}]
+set metal4 {}
+foreach name $fan_order {
+    set x $riser($name)
+    set t $target($name)
+    set y $level($name)
+    set direction [expr {$t >= $x ? 1 : -1}]
+    set foot [expr {0.41 * $direction}]
+
+    foreach offset {0.3 0.71 1.12} {
+        draw_via 3 $x [expr {$plate_top - $offset}]
+    }
+    set riser_bottom [expr {$plate_top - 1.27}]
+    draw_box m4 [expr {$x - $half}] $riser_bottom [expr {$x + $half}] [expr {$y + $half}]
+    lappend metal4 [list $name [expr {$x - $half}] $riser_bottom [expr {$x + $half}] [expr {$y + $half}]]
+
+    draw_box m4 [expr {$t - $half}] [expr {$y - $half}] [expr {$t + $half}] $block_top
+    lappend metal4 [list $name [expr {$t - $half}] [expr {$y - $half}] [expr {$t + $half}] $block_top]
+
+    foreach corner [list $x [expr {$t - $foot}]] {
+        set x1 [expr {min($corner, $corner + $foot) - $half}]
+        set x2 [expr {max($corner, $corner + $foot) + $half}]
+        draw_box m4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        lappend metal4 [list $name $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+        draw_via 4 $corner $y
+        draw_via 4 [expr {$corner + $foot}] $y
+    }
+
+    set far [expr {$x - $direction * $stub($name)}]
+    draw_box m5 [expr {min($far, $t) - $half}] [expr {$y - $half}] [expr {max($far, $t) + $half}] [expr {$y + $half}]
+    label_port $name m4 [expr {$t - $half}] [expr {$block_top - 0.5}] [expr {$t + $half}] $block_top
+}
+
+# Tie the shields to the upper vss strap through a spine in Metal4 at each side.
+set strap_y [top_y [expr {$strip_end + 2.2}]]
+set spines [list [expr {$left_edge + 0.5}] [expr {$right_edge - 0.5}]]
+foreach x $spines {
+    draw_stack 2 4 $x $strap_y
+    set top [expr {[shield_y [expr {$shield_count - 1}]] + $shield_width / 2.0}]
+    draw_box m4 [expr {$x - 0.2}] [expr {$strap_y - 0.2}] [expr {$x + 0.2}] $top
+    lappend metal4 [list vss [expr {$x - 0.2}] [expr {$strap_y - 0.2}] [expr {$x + 0.2}] $top]
+}
+for {set index 0} {$index < $shield_count} {incr index} {
+    set y [shield_y $index]
+    draw_box m5 [expr {[lindex $spines 0] - 0.2}] [expr {$y - $shield_width / 2.0}] [expr {[lindex $spines 1] + 0.2}] [expr {$y + $shield_width / 2.0}]
+    foreach x $spines {draw_via 4 $x $y}
+}
+
+# check the Metal4 of different nets against each other
+foreach a $metal4 {
+    foreach b $metal4 {
+        lassign $a na ax1 ay1 ax2 ay2
+        lassign $b nb bx1 by1 bx2 by2
+        if {$na eq $nb} continue
+        if {$ax1 < $bx2 + 0.25 && $bx1 < $ax2 + 0.25 && $ay1 < $by2 + 0.25 && $by1 < $ay2 + 0.25} {
+            error "Metal4 of $na meets $nb"
+        }
+    }
+}
+
+# report the outputs and the placement
+puts "clkbuf: slice column's left edge at x [format %.3f $slice_left]"
+foreach name $fan_order {
+    puts "clkbuf: pin $name Metal4 top edge x [format %.3f $target($name)], run [format %.2f [expr {abs($target($name) - $riser($name))}]] um, stub [format %.2f $stub($name)] um"
 }
 
 # write
