@@ -15,6 +15,7 @@ stim: build/stim/.done
 
 build/stim/.done: benchlib/*.py
 	$(PYTHON) -m benchlib.stimulus --out build/stim
+	$(PYTHON) -m benchlib.tile stim --out build/stim
 	touch $@
 
 # sequencer library for d_cosim
@@ -90,8 +91,12 @@ layout-plot: doc/pacore_layout.png $(foreach leaf,$(LEAVES),doc/$(leaf)_layout.p
 doc/pacore_layout.png: build/layout/pacore.gds layout/plot.py
 	$(PYTHON_KLAYOUT) layout/plot.py build/layout/pacore.gds $@
 
-doc/%_layout.png: build/layout/%/%.gds layout/plot.py
-	$(PYTHON_KLAYOUT) layout/plot.py $< $@
+# one rule for each leaf, because a pattern fills in only its first %
+define leaf_plot
+doc/$(1)_layout.png: build/layout/$(1)/$(1).gds layout/plot.py
+	$$(PYTHON_KLAYOUT) layout/plot.py $$< $$@
+endef
+$(foreach leaf,$(LEAVES),$(eval $(call leaf_plot,$(leaf))))
 
 clean:
 	rm -rf build
@@ -116,6 +121,41 @@ mismatch: stim cosim layout
 	$(PYTHON) benches/blocks/mismatch.py $(MISMATCH_OUT)/carrier $(MISMATCH_OUT)/tone --samples $(MISMATCH_SAMPLES) \
 		--logs $(MISMATCH_OUT)/carrier.log $(MISMATCH_OUT)/tone.log --out doc/mismatch.rst \
 		--command "make stim cosim" --command "$(MISMATCH_CARRIER)" --command "$(MISMATCH_TONE)"
+
+# small-tone table outside CI: the tone bench with a tone of 0.1 on a stimulus folder of its own, at
+# every corner on the extracted leaves, then its table
+SMALL_TONE_AMPLITUDE := 0.1
+SMALL_TONE_CORNERS ?= tt ss_cold ss_hot ff_hot
+SMALL_TONE_JOBS ?= 2
+SMALL_TONE_OUT := build/small_tone
+SMALL_TONE_STIM = $(PYTHON) -m benchlib.stimulus --out $(SMALL_TONE_OUT)/stim --amplitude $(SMALL_TONE_AMPLITUDE)
+SMALL_TONE_EXTRACT = signoff extract $(CONFIG) --out $(SMALL_TONE_OUT)/extract --to $(SMALL_TONE_OUT)/extracted
+SMALL_TONE_RUN = $(PYTHON) benches/blocks/tonerun.py --stim $(SMALL_TONE_OUT)/stim --extracted $(SMALL_TONE_OUT)/extracted \
+	--out $(SMALL_TONE_OUT)/runs --corners $(SMALL_TONE_CORNERS) -j $(SMALL_TONE_JOBS)
+SMALL_TONE_REVISION = commit $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no),\
+	with uncommitted changes)
+
+.PHONY: small-tone
+
+# A corner that stops does not stop make, so that it still gets its row. The table's script fails
+# when any corner left no figures. The old runs go first, so that none of their figures is read
+# again.
+small-tone: layout
+	rm -rf $(SMALL_TONE_OUT)/runs
+	$(SMALL_TONE_STIM)
+	$(SMALL_TONE_EXTRACT)
+	-$(SMALL_TONE_RUN)
+	$(PYTHON) benches/blocks/small_tone.py $(SMALL_TONE_OUT)/runs --corners $(SMALL_TONE_CORNERS) \
+		--amplitude $(SMALL_TONE_AMPLITUDE) --revision "$(SMALL_TONE_REVISION)" --out doc/small_tone.rst \
+		--command "$(SMALL_TONE_STIM)" --command "$(SMALL_TONE_EXTRACT)" --command "$(SMALL_TONE_RUN)"
+
+# model's noise reduction against the width error of a lone pulse, outside CI, on the edges of a
+# model bench run at tt (signoff sim $(CONFIG) model --corner tt --samples 0 --out DIR)
+MODEL_RUN ?= build/signoff/jinfirpa/spec/model/tt
+
+.PHONY: edge-sweep
+edge-sweep:
+	$(PYTHON) model/edge_sweep.py $(MODEL_RUN)
 
 # datasheet curves from a sign-off run's folders (needs matplotlib)
 PLOT_RUNS ?= build/signoff/jinfirpa/spec

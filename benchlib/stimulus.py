@@ -172,7 +172,7 @@ def param_text(windows):
 
 
 def write(out, sample_delay=timebase.SAMPLE_DELAY, carrier_periods=timebase.CARRIER_RECORD_PERIODS,
-          tone_periods=timebase.TONE_RECORD_PERIODS, report=print):
+          tone_periods=timebase.TONE_RECORD_PERIODS, report=print, amplitude=timebase.TONE_AMPLITUDE):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     windows = {
@@ -183,9 +183,9 @@ def write(out, sample_delay=timebase.SAMPLE_DELAY, carrier_periods=timebase.CARR
     }
 
     # Modulate the tone
-    streams = tone_streams(windows["tone"].t_stop + timebase.PERIOD)
+    streams = tone_streams(windows["tone"].t_stop + timebase.PERIOD, amplitude)
     np.savez(out / "tone_streams.npz", **streams)
-    report(f"wrote {out / 'tone_streams.npz'}: {streams['i'].size} I and Q samples")
+    report(f"wrote {out / 'tone_streams.npz'}: {streams['i'].size} I and Q samples, amplitude {amplitude:g}")
 
     # Write one include per bench
     for kind in KINDS:
@@ -214,12 +214,17 @@ def main(argv=None):
                         help="carrier record length in carrier periods")
     parser.add_argument("--tone-periods", type=int, default=timebase.TONE_RECORD_PERIODS,
                         help="tone record length in tone periods")
+    parser.add_argument("--amplitude", type=float, default=timebase.TONE_AMPLITUDE,
+                        help="baseband tone amplitude, full scale 1")
     args = parser.parse_args(argv)
     if args.carrier_periods < 1 or args.tone_periods < 1:
         parser.error("record lengths must be at least one period")
     if not 0 <= args.sample_delay_ps < timebase.SLOT * 1e12:
         parser.error("sample delay must be within one slot")
-    write(args.out, args.sample_delay_ps * 1e-12, args.carrier_periods, args.tone_periods)
+    if not 0 < args.amplitude <= 1:
+        parser.error("tone amplitude must be above 0 and at most 1")
+    write(args.out, args.sample_delay_ps * 1e-12, args.carrier_periods, args.tone_periods,
+          amplitude=args.amplitude)
     return 0
 
 
