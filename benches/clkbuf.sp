@@ -32,14 +32,14 @@ xdut ph0 ph1 ph2 ph3 clk_en vddd vss p0 p1 p2 p3 clk_i clk_q sleep clkbuf
 vload vload 0 {vdd}
 
 * 18 NAND inputs of the multiplexers on each phase line
-xlp0 vload p0 vload vload sg13_lv_pmos w=1.2u l=0.13u m=18
-xln0 0 p0 0 0 sg13_lv_nmos w=1.2u l=0.13u m=18
-xlp1 vload p1 vload vload sg13_lv_pmos w=1.2u l=0.13u m=18
-xln1 0 p1 0 0 sg13_lv_nmos w=1.2u l=0.13u m=18
-xlp2 vload p2 vload vload sg13_lv_pmos w=1.2u l=0.13u m=18
-xln2 0 p2 0 0 sg13_lv_nmos w=1.2u l=0.13u m=18
-xlp3 vload p3 vload vload sg13_lv_pmos w=1.2u l=0.13u m=18
-xln3 0 p3 0 0 sg13_lv_nmos w=1.2u l=0.13u m=18
+xlp0 vload p0 vload vload sg13_lv_pmos w=1.8u l=0.13u m=18
+xln0 0 p0 0 0 sg13_lv_nmos w=1.8u l=0.13u m=18
+xlp1 vload p1 vload vload sg13_lv_pmos w=1.8u l=0.13u m=18
+xln1 0 p1 0 0 sg13_lv_nmos w=1.8u l=0.13u m=18
+xlp2 vload p2 vload vload sg13_lv_pmos w=1.8u l=0.13u m=18
+xln2 0 p2 0 0 sg13_lv_nmos w=1.8u l=0.13u m=18
+xlp3 vload p3 vload vload sg13_lv_pmos w=1.8u l=0.13u m=18
+xln3 0 p3 0 0 sg13_lv_nmos w=1.8u l=0.13u m=18
 
 * nine flip-flop clock pins on each clock line (xmp2, xmp4, xmn6 and xmn9)
 xlci2 vload clk_i vload vload sg13_lv_pmos w=1u l=0.13u m=9
@@ -87,12 +87,15 @@ xwsl sleep 0 cparasitic c=30f
 .meas tran width3_ps param='(w3a+w3b+w3c+w3d)/4*1e12'
 .meas tran width_spread_ps param='max(max(width0_ps,width1_ps),max(width2_ps,width3_ps))-min(min(width0_ps,width1_ps),min(width2_ps,width3_ps))'
 
-* phase delay, ph0 to p0 at the pins, and the lead of clk_i over p1, in period 6
+* phase delay, ph0 to p0 at the pins, and the leads of clk_i over p1 and clk_q over p2, in period 6
 .meas tran delay0 trig v(ph0) val={vdd/2} rise=1 td={t6-slot/2} targ v(p0) val={vdd/2} rise=1 td={t6-slot/2}
 .meas tran delay0_ps param='delay0*1e12'
 .meas tran rise_p1 when v(p1)={vdd/2} rise=1 td={t6+slot}
 .meas tran rise_ci when v(clk_i)={vdd/2} rise=1 td={t6+slot}
 .meas tran lead_clk_i_ps param='(rise_p1-rise_ci)*1e12'
+.meas tran rise_p2 when v(p2)={vdd/2} rise=1 td={t6+2*slot}
+.meas tran rise_cq when v(clk_q)={vdd/2} rise=1 td={t6+2*slot}
+.meas tran lead_clk_q_ps param='(rise_p2-rise_cq)*1e12'
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 tapslice slot timing, one tile
 * Phases, clocks and streams reach the tile as the clock buffer and the slice before it deliver
 * them: 25 % phases at 900 MHz and 50 % clocks at 1.8 GHz, 40 ps edges through 100 ohm.
+.include $ROOT/build/stim/tile.inc
 .param fc=0.9e9 slot={1/(4*fc)} bit={2*slot} edge=40p rsource=100
-.param t_first=0.6n t_enable=3n t_stop=15n
 
 * clk_i leads p1 (and clk_q leads p0) by the phase buffer's delay less d_s, from the clock buffer's
 * schematic chain runs: 80 ps at ss_cold, 79 ps at ss_hot, 45 ps at tt and 30 ps at ff_hot. Both
@@ -19,9 +19,11 @@ rpkgd pkgd vddd 0.2
 lpkgs vss pkgs 1n
 rpkgs pkgs 0 0.2
 
-* A ninth of the top level's vddd decoupling for this slice, as the kit's MIM capacitor: a ninth of
-* the area of its eight 50 x 50 um units, about 3.3 pF.
-xdec vddd vss cap_cmim w=47.14u l=47.14u m=1
+* The top level's whole vddd decoupling, eight 50 x 50 um MIM units (about 30 pF), behind the package.
+* A ninth of it under the whole package put four to six times more data-dependent ripple on vddd
+* than the whole circuit shows (25 mV against 4 mV rms at ss_hot), and this slice alone on the whole
+* network still puts twice as much (8 mV).
+xdec vddd vss cap_cmim w=50u l=50u m=8
 
 * phases
 vp0 p0_s 0 pulse(0 {vdd} {t_first} {edge} {edge} {slot-edge} {4*slot})
@@ -44,21 +46,7 @@ vsleep sleep 0 0
 vtap tap_s 0 pwl(0 0 {t_enable} 0 {t_enable+edge} {vdd})
 rtap tap_s tap_en {rsource}
 
-* fixed streams, 22 bits each
-vdi di_s 0 pwl(0 0 {t_di+0*bit} 0 {t_di+0*bit+edge} {vdd} {t_di+1*bit} {vdd} {t_di+1*bit+edge} 0
-+ {t_di+2*bit} 0 {t_di+2*bit+edge} {vdd} {t_di+4*bit} {vdd} {t_di+4*bit+edge} 0 {t_di+6*bit} 0
-+ {t_di+6*bit+edge} {vdd} {t_di+7*bit} {vdd} {t_di+7*bit+edge} 0 {t_di+8*bit} 0
-+ {t_di+8*bit+edge} {vdd} {t_di+11*bit} {vdd} {t_di+11*bit+edge} 0 {t_di+14*bit} 0
-+ {t_di+14*bit+edge} {vdd} {t_di+15*bit} {vdd} {t_di+15*bit+edge} 0 {t_di+17*bit} 0
-+ {t_di+17*bit+edge} {vdd} {t_di+19*bit} {vdd} {t_di+19*bit+edge} 0 {t_di+20*bit} 0
-+ {t_di+20*bit+edge} {vdd} {t_di+21*bit} {vdd} {t_di+21*bit+edge} 0)
-vdq dq_s 0 pwl(0 0 {t_dq+1*bit} 0 {t_dq+1*bit+edge} {vdd} {t_dq+3*bit} {vdd} {t_dq+3*bit+edge} 0
-+ {t_dq+4*bit} 0 {t_dq+4*bit+edge} {vdd} {t_dq+5*bit} {vdd} {t_dq+5*bit+edge} 0 {t_dq+8*bit} 0
-+ {t_dq+8*bit+edge} {vdd} {t_dq+10*bit} {vdd} {t_dq+10*bit+edge} 0 {t_dq+11*bit} 0
-+ {t_dq+11*bit+edge} {vdd} {t_dq+14*bit} {vdd} {t_dq+14*bit+edge} 0 {t_dq+16*bit} 0
-+ {t_dq+16*bit+edge} {vdd} {t_dq+17*bit} {vdd} {t_dq+17*bit+edge} 0 {t_dq+18*bit} 0
-+ {t_dq+18*bit+edge} {vdd} {t_dq+19*bit} {vdd} {t_dq+19*bit+edge} 0 {t_dq+21*bit} 0
-+ {t_dq+21*bit+edge} {vdd})
+* streams: lone pulses, runs, both lines changing at every sample, random bits
 rdi di_s di {rsource}
 rdq dq_s dq {rsource}
 
@@ -177,6 +165,14 @@ print setup_ps
 print hold_ps
 print crossing_ps
 print pulse_ps
+
+* differential record for benchlib.tile
+set wr_singlescale
+set wr_vecnames
+let rfp = v(rfp)
+let rfn = v(rfn)
+let p0 = v(p0)
+wrdata slot.wave rfp rfn p0
 quit
 .endc
 .end

@@ -21,8 +21,8 @@ xmn9 nc clk vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=
 xmn10 s sleep vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, only has to win against leakage
 
 * buffer the outputs
-xmp11 q s vddd vddd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ drives the next d, the qb inverter and two NAND inputs
-xmn11 q s vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ half of xmp11
+xmp11 q s vddd vddd sg13_lv_pmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ drives the next d, the qb inverter and the pass gate, so the data settles before its phase
+xmn11 q s vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ half of xmp11
 xmp12 qb q vddd vddd sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u $ two NAND inputs and 10 fF of drawn wire through both rows
 xmn12 qb q vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of xmp12
 

@@ -39,8 +39,8 @@ proc flipflop_columns {d clk q qb p} {
         [list [list 1.6 $clk ${p}nb vss] [list 0.5 $clk vddd ${p}y]] \
         [list [list 1.6 ${p}x ${p}y ${p}nb] -] \
         [list [list 1.6 ${p}y ${p}nc ${p}s] [list 2.0 ${p}y vddd ${p}s]] \
-        [list [list 0.15 sleep ${p}s vss] -] \
-        [list [list 1.2 ${p}s vss $q] [list 2.4 ${p}s vddd $q]] \
+        [list [list 0.15 sleep ${p}s vss] [list 2.4 ${p}s vddd $q]] \
+        [list [list 2.4 ${p}s vss $q] [list 2.4 ${p}s vddd $q]] \
         [list [list 0.8 $q vss $qb] [list 1.6 $q vddd $qb]] \
         [list [list 0.8 $q vss $qb] [list 1.6 $q vddd $qb]] \
     ]
@@ -48,7 +48,7 @@ proc flipflop_columns {d clk q qb p} {
 
 # complement pass gate, n and p in columns of their own because their gates tie to opposite rails
 proc pass_columns {q t} {
-    return [list [list [list 0.8 vddd $q $t] -] [list - [list 1.2 vss $q $t]]]
+    return [list [list [list 1.6 vddd $q $t] -] [list - [list 2.4 vss $q $t]]]
 }
 
 # idle inverter (row 0 only) and the NOR that forces the idle level while tap_en is low
@@ -69,49 +69,53 @@ proc nand_columns {data a} {
     set columns {}
     for {set k 0} {$k < 4} {incr k} {
         set bit [lindex $data $k]
-        lappend columns [list [list 1.2 p$k $a$k s$a$k] [list 1.2 p$k $a$k vddd]]
-        lappend columns [list [list 1.2 $bit s$a$k vss] [list 0.3 $bit vddd $a$k]]
+        lappend columns [list [list 1.8 p$k $a$k s$a$k] [list 1.8 p$k $a$k vddd]]
+        lappend columns [list [list 1.8 $bit s$a$k vss] [list 0.45 $bit vddd $a$k]]
     }
     return $columns
 }
 
 # Split NAND4: the two stacks interleaved, so that both gates of a slot sit side by side and every
-# slot's input runs the same length from its NAND2. The pull-ups are 1.17 um, so that their rise
-# on the drawn sp and sn wires keeps pace with the stacks' fall.
+# slot's input runs the same length from its NAND2
 proc combine_columns {a out t} {
-    set up 1.17
+    set up 2.0
+    set down 2.0
     return [list \
-        [list [list 1.0 ${a}0 $out ${t}0] [list $up ${a}0 $out vddd]] \
-        [list [list 1.0 ${a}0 vss ${t}5] -] \
-        [list [list 1.0 ${a}1 ${t}0 ${t}1] [list $up ${a}1 vddd $out]] \
-        [list [list 1.0 ${a}1 ${t}5 ${t}4] -] \
-        [list [list 1.0 ${a}2 ${t}1 ${t}2] [list $up ${a}2 $out vddd]] \
-        [list [list 1.0 ${a}2 ${t}4 ${t}3] -] \
-        [list [list 1.0 ${a}3 ${t}2 vss] [list $up ${a}3 vddd $out]] \
-        [list [list 1.0 ${a}3 ${t}3 $out] -] \
+        [list [list $down ${a}0 $out ${t}0] [list $up ${a}0 $out vddd]] \
+        [list [list $down ${a}0 vss ${t}5] -] \
+        [list [list $down ${a}1 ${t}0 ${t}1] [list $up ${a}1 vddd $out]] \
+        [list [list $down ${a}1 ${t}5 ${t}4] -] \
+        [list [list $down ${a}2 ${t}1 ${t}2] [list $up ${a}2 $out vddd]] \
+        [list [list $down ${a}2 ${t}4 ${t}3] -] \
+        [list [list $down ${a}3 ${t}2 vss] [list $up ${a}3 vddd $out]] \
+        [list [list $down ${a}3 ${t}3 $out] -] \
     ]
 }
 
-# data or idle select
+# data or idle select, each 4 um pmos as two fingers
 proc select_columns {in k pull push out} {
     return [list \
-        [list [list 1.0 $in $push $out] [list 2.0 $in $pull vddd]] \
-        [list [list 1.0 tap_en $push vss] [list 2.0 tap_en vddd $pull]] \
-        [list [list 0.3 $k vss $out] [list 2.0 $k $pull $out]] \
+        [list [list 2.0 $in $push $out] [list 2.0 $in $pull vddd]] \
+        [list - [list 2.0 $in vddd $pull]] \
+        [list [list 2.0 tap_en $push vss] [list 2.0 tap_en vddd $pull]] \
+        [list - [list 2.0 tap_en $pull vddd]] \
+        [list [list 0.6 $k vss $out] [list 2.0 $k $pull $out]] \
+        [list - [list 2.0 $k $out $pull]] \
     ]
 }
 
 # Three inverters to the output, with the crossing aligners driven from the other side. The
-# second stage is two columns and the third five, each finger 1.2 um n and 2.4 um p.
+# first stage is two columns, the second two and the third five.
 proc driver_columns {in first second out other_first other_second} {
     set columns [list \
         [list [list 1.0 $in vss $first] [list 2.0 $in vddd $first]] \
-        [list [list 0.4 $other_first vss $first] [list 0.8 $other_first vddd $first]] \
+        [list [list 1.0 $in $first vss] [list 2.0 $in $first vddd]] \
+        [list [list 0.8 $other_first vss $first] [list 1.6 $other_first vddd $first]] \
     ]
     for {set i 0} {$i < 2} {incr i} {
         lappend columns [list [list 1.2 $first vss $second] [list 2.4 $first vddd $second]]
     }
-    lappend columns [list [list 0.6 $other_second vss $second] [list 1.2 $other_second vddd $second]]
+    lappend columns [list [list 1.2 $other_second vss $second] [list 2.4 $other_second vddd $second]]
     for {set i 0} {$i < 5} {incr i} {
         lappend columns [list [list 1.2 $second vss $out] [list 2.4 $second vddd $out]]
     }
@@ -162,17 +166,17 @@ set verticals {
     p2 15 0.25 0.4 both
     p3 17 0.25 0.4 both
     idle 27 0.75 0.3 rows
-    tap_en 30 0.25 0.3 both
-    dp1 34 0.25 0.3 rows
-    dn1 34 1.25 0.3 rows
-    dp2 37 0.25 0.3 rows
-    dn2 37 1.0 0.3 rows
+    tap_en 32 0.25 0.3 both
+    dp1 38 0.25 0.3 rows
+    dn1 38 1.25 0.3 rows
+    dp2 41 0.25 0.3 rows
+    dn2 41 1.0 0.3 rows
 }
 
 # Supply straps in Metal4 over the output stages, where the current is. The vss strap keeps 0.9 um
 # from dn2, as far as dp2 is from its nearest wire, so that both second stages carry the same load.
-set strap_vss [list [expr {[column_x 38] + 0.55}] [expr {[column_x 39] + 1.0}]]
-set strap_vddd [list [expr {[column_x 40] + 0.3}] [expr {[column_x 42] + 0.5}]]
+set strap_vss [list [expr {[column_x 42] + 0.55}] [expr {[column_x 43] + 1.0}]]
+set strap_vddd [list [expr {[column_x 44] + 0.3}] [expr {[column_x 46] + 0.5}]]
 
 # tile width: the columns and a margin
 set tile_width [expr {[column_x [expr {$column_count - 1}]] + 1.4}]
