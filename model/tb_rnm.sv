@@ -3,7 +3,9 @@
 module tb_rnm;
 
   localparam int STEPS_PER_SLOT = 32;
-  localparam int STEPS_PER_POINT = 4;
+  localparam int RUNS = 3;
+  localparam int BEFORE = 2;
+  localparam int ORDER = 8;
   localparam real SLOT = 1.0 / 3.6e9;
 
   logic clk_step = 1'b0;
@@ -17,19 +19,19 @@ module tb_rnm;
   real source_fir, c_fir, load_fir;
   real source_one, c_one, load_one;
 
-  int samples, tap_on, stream_file, out_file;
+  int samples, tap_on, stream_file, out_file, every;
   string stream_path, out_path;
 
   // Streams through the taps as characterised
-  jinfirpa_rnm fir (
-    .clk_slot(clk_slot), .tap_en(tap_en), .din_i(din_i), .din_q(din_q), .vdd(vdd),
-    .v_source(source_fir), .c_array(c_fir)
+  jinfirpa_rnm #(.STEPS(STEPS_PER_SLOT), .RUNS(RUNS), .BEFORE(BEFORE), .ORDER(ORDER)) fir (
+    .clk_slot(clk_slot), .clk_step(clk_step), .tap_en(tap_en), .din_i(din_i), .din_q(din_q),
+    .vdd(vdd), .step(step), .v_source(source_fir), .c_array(c_fir)
   );
 
   // The same streams through one tap of equal total capacitance
-  jinfirpa_rnm one (
-    .clk_slot(clk_slot), .tap_en(tap_en), .din_i(din_i), .din_q(din_q), .vdd(vdd),
-    .v_source(source_one), .c_array(c_one)
+  jinfirpa_rnm #(.STEPS(STEPS_PER_SLOT), .RUNS(RUNS), .BEFORE(BEFORE), .ORDER(ORDER)) one (
+    .clk_slot(clk_slot), .clk_step(clk_step), .tap_en(tap_en), .din_i(din_i), .din_q(din_q),
+    .vdd(vdd), .step(step), .v_source(source_one), .c_array(c_one)
   );
 
   match_network network_fir (
@@ -44,11 +46,21 @@ module tb_rnm;
     .q_inductor(q_inductor), .r_load(r_load), .f_carrier(f_carrier), .v_load(load_one)
   );
 
-  // Load one model's ports, a line each: capacitance, stream delay, inverted, level in sleep
+  // Load one model's ports
+  // The first line holds the clock's timing error (its sigma, lag in slots and seed), the phase
+  // of the first slot and ORDER autoregressive coefficients. Each port's line then holds its
+  // capacitance, stream delay, inversion and level in sleep, its edge times after the slot's
+  // start and their spreads for each direction, phase, run and run before, and its sensitivities
+  // to the timing error for each direction, phase, lone slot or not and boundary.
   task automatic load_ports(input string name);
     string path;
-    int file, code, delay, invert, idle;
-    real c;
+    int file, code, delay, invert, idle, lag, first;
+    bit bad;
+    longint seed;
+    real c, value, sigma, ar [ORDER];
+    real edges [2][4][RUNS][BEFORE];
+    real spread [2][4][RUNS][BEFORE];
+    real swing [2][4][2][2];
 
     if (!$value$plusargs({name, "=%s"}, path)) begin
       $display("tb_rnm: missing +%s", name);
@@ -59,9 +71,47 @@ module tb_rnm;
       $display("tb_rnm: cannot open %s", path);
       $fatal(1);
     end
+
+    // Read the clock's timing error
+    code = $fscanf(file, "%f %d %d %d", sigma, lag, seed, first);
+    bad = (code != 4 || sigma < 0.0 || lag < 1 || lag > 7 || seed <= 0 || first < 0 || first > 3);
+    for (int k = 0; k < ORDER; k++) begin
+      code = $fscanf(file, "%f", ar[k]);
+      if (code != 1) bad = 1'b1;
+    end
+    if (bad) begin
+      $display("tb_rnm: %s: the timing error line is missing or garbled", path);
+      $fatal(1);
+    end
+
     for (int j = 0; j < 18; j++) begin
-      code = $fscanf(file, "%f %d %d %d\n", c, delay, invert, idle);
-      if (code != 4 || c < 0.0 || delay < 0 || delay > 15) begin
+      code = $fscanf(file, "%f %d %d %d", c, delay, invert, idle);
+      bad = (code != 4 || c < 0.0 || delay < 0 || delay > 15);
+      for (int d = 0; d < 2; d++)
+        for (int p = 0; p < 4; p++)
+          for (int r = 0; r < RUNS; r++)
+            for (int b = 0; b < BEFORE; b++) begin
+              code = $fscanf(file, "%f", value);
+              if (code != 1 || value < 0.0 || value > 2.5 * SLOT) bad = 1'b1;
+              edges[d][p][r][b] = value;
+            end
+      for (int d = 0; d < 2; d++)
+        for (int p = 0; p < 4; p++)
+          for (int r = 0; r < RUNS; r++)
+            for (int b = 0; b < BEFORE; b++) begin
+              code = $fscanf(file, "%f", value);
+              if (code != 1 || value < 0.0 || value > SLOT) bad = 1'b1;
+              spread[d][p][r][b] = value;
+            end
+      for (int d = 0; d < 2; d++)
+        for (int p = 0; p < 4; p++)
+          for (int l = 0; l < 2; l++)
+            for (int b = 0; b < 2; b++) begin
+              code = $fscanf(file, "%f", value);
+              if (code != 1) bad = 1'b1;
+              swing[d][p][l][b] = value;
+            end
+      if (bad) begin
         $display("tb_rnm: %s: port %0d is missing or garbled", path, j + 1);
         $fatal(1);
       end
@@ -70,14 +120,48 @@ module tb_rnm;
         fir.port_delay[j] = delay;
         fir.port_invert[j] = invert[0];
         fir.port_idle[j] = idle[0];
+        for (int d = 0; d < 2; d++)
+          for (int p = 0; p < 4; p++) begin
+            for (int r = 0; r < RUNS; r++)
+              for (int b = 0; b < BEFORE; b++) begin
+                fir.port_edge[j][d][p][r][b] = edges[d][p][r][b];
+                fir.port_spread[j][d][p][r][b] = spread[d][p][r][b];
+              end
+            for (int l = 0; l < 2; l++)
+              for (int b = 0; b < 2; b++) fir.port_swing[j][d][p][l][b] = swing[d][p][l][b];
+          end
       end else begin
         one.port_c[j] = c;
         one.port_delay[j] = delay;
         one.port_invert[j] = invert[0];
         one.port_idle[j] = idle[0];
+        for (int d = 0; d < 2; d++)
+          for (int p = 0; p < 4; p++) begin
+            for (int r = 0; r < RUNS; r++)
+              for (int b = 0; b < BEFORE; b++) begin
+                one.port_edge[j][d][p][r][b] = edges[d][p][r][b];
+                one.port_spread[j][d][p][r][b] = spread[d][p][r][b];
+              end
+            for (int l = 0; l < 2; l++)
+              for (int b = 0; b < 2; b++) one.port_swing[j][d][p][l][b] = swing[d][p][l][b];
+          end
       end
     end
     $fclose(file);
+
+    if (name == "ports_fir") begin
+      fir.jitter_sigma = sigma;
+      fir.jitter_lag = lag;
+      fir.jitter_state = seed;
+      fir.first_phase = first;
+      for (int k = 0; k < ORDER; k++) fir.jitter_ar[k] = ar[k];
+    end else begin
+      one.jitter_sigma = sigma;
+      one.jitter_lag = lag;
+      one.jitter_state = seed;
+      one.first_phase = first;
+      for (int k = 0; k < ORDER; k++) one.jitter_ar[k] = ar[k];
+    end
   endtask
 
   function automatic real real_arg(input string name);
@@ -106,6 +190,11 @@ module tb_rnm;
     if (!$value$plusargs("samples=%d", samples) || !$value$plusargs("tap_on=%d", tap_on) ||
         !$value$plusargs("streams=%s", stream_path) || !$value$plusargs("out=%s", out_path)) begin
       $display("tb_rnm: needs +samples, +tap_on, +streams and +out");
+      $fatal(1);
+    end
+    if (!$value$plusargs("every=%d", every)) every = 4;
+    if (every < 1 || STEPS_PER_SLOT % every != 0) begin
+      $display("tb_rnm: +every=%0d does not divide a slot's %0d steps", every, STEPS_PER_SLOT);
       $fatal(1);
     end
 
@@ -137,7 +226,7 @@ module tb_rnm;
         for (int s = 1; s <= STEPS_PER_SLOT; s++) begin
           #1 clk_step = 1'b1;
           #1 clk_step = 1'b0;
-          if (s % STEPS_PER_POINT == 0)
+          if (s % every == 0)
             $fdisplay(out_file, "%.12e %.9e %.9e", ((2 * n + slot) * STEPS_PER_SLOT + s) * step,
                       load_fir, load_one);
         end

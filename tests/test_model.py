@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("characterise", ROOT / "model/characterise.py")
 characterise = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(characterise)
+edge_timing = characterise.edge_timing
 
 
 def admittance(f, r, c, c_par):
@@ -59,14 +60,29 @@ def decode_candidates(seed=3, slots=60):
             for delay in range(16) for inverted in (0, 1)}
 
 
+def lone(levels):
+    inside = np.zeros(levels.size, dtype=bool)
+    inside[1:-1] = (levels[1:-1] != levels[:-2]) & (levels[1:-1] != levels[2:])
+    return inside
+
+
 @pytest.mark.parametrize("key", [(2, 0), (7, 1)])
 def test_decode_port_finds_delay_and_inversion(key):
     candidates = decode_candidates()
     levels = candidates[key].copy()
-    levels[5] = not levels[5]
+    flip = np.flatnonzero(~lone(levels))[5]
+    levels[flip] = not levels[flip]
     (found, match) = characterise.decode_port(levels, candidates)
     assert found == key
     assert match == pytest.approx(59 / 60)
+
+
+def test_decode_port_counts_a_dropped_lone_pulse_for_its_candidate():
+    candidates = decode_candidates()
+    levels = candidates[(4, 0)].copy()
+    dropped = np.flatnonzero(lone(levels))[:2]
+    levels[dropped] = ~levels[dropped]
+    assert characterise.decode_port(levels, candidates) == ((4, 0), 1.0)
 
 
 def test_decode_port_fails_on_a_port_that_fits_no_delay():
@@ -81,6 +97,50 @@ def test_decode_port_fails_when_two_delays_fit():
     candidates[(9, 0)] = candidates[(2, 0)].copy()
     with pytest.raises(MeasureError, match="two stream delays"):
         characterise.decode_port(candidates[(2, 0)], candidates)
+
+
+def rival_pair(pairs, singles=0, seed=5, slots=80):
+    """Two candidates in runs of four slots; the second flips two slots of the first pairs runs and
+    one of the next singles runs."""
+    rng = np.random.default_rng(seed)
+    first = np.repeat(rng.random(slots // 4) > 0.5, 4)
+    second = first.copy()
+    for run in range(pairs):
+        second[4 * run + 1:4 * run + 3] = ~second[4 * run + 1:4 * run + 3]
+    for run in range(pairs, pairs + singles):
+        second[4 * run + 1] = ~second[4 * run + 1]
+    return {"first": first, "second": second}
+
+
+def rival_case(order, candidates, losses):
+    truth = candidates[order]
+    rival = candidates["second" if order == "first" else "first"]
+    levels = truth.copy()
+    differ = np.flatnonzero(truth != rival)
+    levels[differ[:losses]] = rival[differ[:losses]]
+    return levels
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_rival_rule_passes_nine_wins_and_one_loss_in_both_orders(order):
+    candidates = rival_pair(5)
+    assert np.sum(candidates["first"] != candidates["second"]) == 10
+    assert characterise.decode_port(rival_case(order, candidates, 1), candidates)[0] == order
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_rival_rule_fails_on_two_losses_in_both_orders(order):
+    candidates = rival_pair(6)
+    with pytest.raises(MeasureError, match="two stream delays"):
+        characterise.decode_port(rival_case(order, candidates, 2), candidates)
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_rival_rule_fails_on_seven_wins_in_both_orders(order):
+    candidates = rival_pair(3, singles=1)
+    assert np.sum(candidates["first"] != candidates["second"]) == 7
+    with pytest.raises(MeasureError, match="two stream delays"):
+        characterise.decode_port(rival_case(order, candidates, 0), candidates)
 
 
 def test_port_nets_reads_the_array_instance(tmp_path):
@@ -207,25 +267,25 @@ HANN = (1, 3, 5, 7, 8, 7, 5, 3, 1)
 SLEEP = (0, 0, 1, 1, 1, 0, 0, 0, 0)
 
 
-def hann_ports(folder, c_unit=25e-15):
+def hann_ports(folder, c_unit=25e-15, fir_timing=None, name="ports"):
     """The design's ports: tap k on rfp_k and, inverted, on rfn_k, each carrying sample k - 1."""
     capacitance = [c_unit * w for w in HANN] * 2
     ports = {port: (j % 9, j // 9, bool(SLEEP[j % 9]) ^ (j >= 9)) for j, port in enumerate(characterise.PORTS)}
-    fir = folder / "ports_fir.txt"
-    one = folder / "ports_one.txt"
-    characterise.write_ports(fir, capacitance, ports)
+    fir = folder / f"{name}_fir.txt"
+    one = folder / f"{name}_one.txt"
+    edge_timing.write(fir, capacitance, ports, fir_timing or edge_timing.ideal(), characterise.PORTS)
     single_c, single = characterise.one_tap(ports, (sum(capacitance[:9]), sum(capacitance[9:])))
-    characterise.write_ports(one, single_c, single)
+    edge_timing.write(one, single_c, single, edge_timing.ideal(), characterise.PORTS)
     return fir, one
 
 
-def run_model(model_build, name, i_bits, q_bits, tap_on, **changes):
+def run_model(model_build, name, i_bits, q_bits, tap_on, fir_timing=None, **changes):
     folder, build = model_build
     streams = folder / f"{name}.txt"
     characterise.write_streams(streams, i_bits, q_bits)
     parameters = {"vdd": 1.2, "r_branch": 1e-3, "c_par": 1e-18, **characterise.NETWORK, **changes}
     return characterise.model_run(folder, build, name, parameters, len(i_bits), tap_on, streams,
-                                  *hann_ports(folder))
+                                  *hann_ports(folder, fir_timing=fir_timing, name=name))
 
 
 def test_model_carrier_matches_the_network_transfer(model_build):
@@ -240,6 +300,47 @@ def test_model_carrier_matches_the_network_transfer(model_build):
     expected = abs(model_network.transfer(timebase.F_CARRIER)) * 4 / np.pi * 1.2
     assert abs(taps) == pytest.approx(expected, rel=0.003)
     assert abs(one) == pytest.approx(expected, rel=0.003)
+
+
+def carrier_phasor(data, samples=192, periods=64):
+    t1 = samples * timebase.T_SAMPLE - timebase.PERIOD
+    t0 = t1 - periods * timebase.PERIOD
+    return characterise.spectrum.amplitudes(data[:, 0], data[:, 1], t0, t1, 32)[periods]
+
+
+@pytest.mark.parametrize("late", [150e-12, -150e-12])
+def test_model_duty_error_of_one_port_moves_the_fundamental_as_computed(model_build, late):
+    """rfp5's rises come late (or early), so its high pulses lose (or gain) that much of the two
+    slots they last. Its share w of the p side then changes the source's fundamental by
+    1 - w (1 - exp(-j w0 late)) / 4, in magnitude and phase."""
+    base = edge_timing.ideal()
+    edges = base.edges.copy()
+    edges[4, 1] += late
+    skewed = edge_timing.EdgeTiming(edges=edges, spread=base.spread, swing=base.swing, sigma=0.0,
+                                    lag=1, ar=base.ar)
+    name = f"duty{late * 1e12:+.0f}"
+    ideal = carrier_phasor(run_model(model_build, "duty_ideal", np.ones(192), np.ones(192), 8))
+    moved = carrier_phasor(run_model(model_build, name, np.ones(192), np.ones(192), 8, skewed))
+    share = HANN[4] / sum(HANN)
+    expected = 1 - share * (1 - np.exp(-2j * np.pi * timebase.F_CARRIER * late)) / 4
+    print(f"late {late * 1e12:+.0f} ps: model {moved / ideal:.5f}, computed {expected:.5f}")
+    assert abs(moved / ideal - expected) < 1e-3
+    assert abs(expected - 1) > 0.03
+
+
+@pytest.mark.parametrize("narrower, expected", [(0.5, np.sin(np.pi / 8) / np.sin(np.pi / 4)), (1.5, 0.0)])
+def test_model_narrows_and_drops_lone_pulses(model_build, narrower, expected):
+    """An I stream of alternate signs and a constant Q give every port one lone slot a period. Its
+    pulse, narrowed from a slot to half a slot, keeps sin(pi/8) / sin(pi/4) of its fundamental, and
+    narrowed past its start it is dropped, which leaves no carrier."""
+    i_bits = np.where(np.arange(192) % 2 == 0, 1, -1)
+    q_bits = np.ones(192)
+    ideal = carrier_phasor(run_model(model_build, "lone_ideal", i_bits, q_bits, 8))
+    timing = edge_timing.with_lone_error(edge_timing.ideal(2 * timebase.SLOT), -narrower * timebase.SLOT)
+    moved = carrier_phasor(run_model(model_build, f"lone_{narrower}", i_bits, q_bits, 8, timing))
+    print(f"lone pulses {narrower} slot narrower: fundamental {abs(moved / ideal):.4f} of the ideal's")
+    assert abs(ideal) > 0.1
+    assert abs(moved / ideal) == pytest.approx(expected, abs=2e-3)
 
 
 def test_model_loses_power_to_driver_resistance(model_build):
@@ -278,11 +379,23 @@ def test_model_taps_remove_band_noise_of_one_tap(model_build):
     assert 18 < nr < 30
 
 
+def spread_timing(seed=3):
+    """Unequal edges, spreads and sensitivities and a timing error, as a slow corner gives."""
+    rng = np.random.default_rng(seed)
+    base = edge_timing.ideal()
+    return edge_timing.EdgeTiming(edges=base.edges + rng.uniform(-40e-12, 40e-12, base.edges.shape),
+                                  spread=rng.uniform(0, 20e-12, base.spread.shape),
+                                  swing=rng.uniform(-2, 2, base.swing.shape), sigma=2e-12, lag=3,
+                                  ar=np.array([0.6, -0.2, 0, 0, 0, 0, 0, 0]), first_phase=2)
+
+
 def test_model_runs_alike_in_verilator_and_icarus(model_build, tmp_path):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not on PATH")
     i_bits, q_bits = characterise.dsm.tone_streams(256)
-    icarus = run_model(model_build, "alike", i_bits, q_bits, 16)
-    verilator = run_model((tmp_path, characterise.build_model(tmp_path, "verilator")), "alike", i_bits, q_bits, 16)
+    timing = spread_timing()
+    icarus = run_model(model_build, "alike", i_bits, q_bits, 16, timing)
+    verilator = run_model((tmp_path, characterise.build_model(tmp_path, "verilator")), "alike", i_bits,
+                          q_bits, 16, timing)
     assert verilator.shape == icarus.shape
     assert np.max(np.abs(verilator - icarus)) < 1e-6

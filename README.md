@@ -97,11 +97,22 @@ and p2 crossed where they leave the block. LVS must catch both.
 
 model/ holds the model of the IP (jinfirpa_rnm.sv), the benches' matching network (match_network.sv)
 and the bench that runs them (tb_rnm.sv), in Verilator for the model bench and in Icarus for the
-unit tests. Each side of the array is one branch: the
-capacitance-weighted mean of its ports' bottom-plate levels drives the series resistance of the
-drivers and the array's capacitance into the top plate, which carries a parasitic capacitance to
-ground. This holds exactly because every unit's driver resistance times its capacitance is the
-same. The network is solved as its half circuit with trapezoidal companion models, 32 steps a slot.
+unit tests. Each side of the array is one branch: the capacitance-weighted mean of its ports'
+bottom-plate levels drives the series resistance of the drivers and the array's capacitance into
+the top plate, which carries a parasitic capacitance to ground. This holds exactly because every
+unit's driver resistance times its capacitance is the same. The network is solved as its half
+circuit with trapezoidal companion models, 32 steps a slot.
+
+Each port carries its stream delayed by whole samples, and each of its edges lands at its own time
+after the slot's start. The time depends on the port, the edge's direction, the slot's phase, the
+slots that the level it ends has held (1, 2, 3 or more) and the slots of the level before that
+(1, 2 or more), so a lone pulse differs from a run. Each edge also moves with the clock's timing
+error at a slot boundary a few slots earlier, by a sensitivity of its direction, phase and
+whether it ends a lone slot, and by a seeded normal draw of its class's spread. The model does not
+compute the supply that moves the clock, so it draws the timing error as an autoregressive
+sequence with the spectrum measured at the same corner. An edge is split between the two steps
+around it, so the network takes its charge at its exact time. A lone pulse whose end lands before
+its start is dropped, as the slow corners drop some.
 
 model/characterise.py takes the parameters at each corner in the model bench:
 
@@ -110,15 +121,58 @@ model/characterise.py takes the parameters at each corner in the model bench:
 | Each port's capacitance | Steps of one port after another on the extracted pacore with both outputs floating, scaled by the top plate's capacitance at 300 MHz |
 | Top-plate parasitic | The rest of the top plate's capacitance at 300 MHz, plus the top level's wires on the outputs |
 | Branch resistance | Real part of the branch impedance at 900 MHz, with the ports held low and high (mean of both) |
-| Each port's stream delay, inversion and sleep level | A whole-circuit run with random streams for 8 ns, decoded slot by slot on the nets at pacore's ports |
+| Each port's stream delay, inversion and sleep level | A whole-circuit run with random streams for 24 ns, decoded on the nets at pacore's ports over the 56 slots in which every candidate delay carries random data |
+| Each port's edge times and their spread | The same run: each port's crossings of half the supply against the slot grid, fitted by class, with the classes that the burst shows rarely drawn towards the mean of their side and direction |
+| Clock timing error and each class's sensitivity to it | The same run: the crossings of the four phases at each slot boundary, as an autoregressive sequence of order 8, and the lag of 1 to 7 slots that leaves the edges the least residual |
 | Tap enable latency | The same run: tap enable to the first port that leaves its sleep level |
+
+The decode takes for each port the candidate, a delay and an inversion, that matches the most
+slots, and a lone pulse that the port drops counts for the candidate that expects it. The best
+must match at least 97 % of the slots, and over the slots where it and any rival differ it must
+win at least 8 and lose at most 1. Other kinds of port, such as a parked one or the AND of two
+delayed streams, would come in as further candidates. The edges are read in the same slots, and a
+missing or extra crossing, an edge outside its slot or a record whose time does not increase
+stops the bench.
 
 The same whole-circuit run then carries the full-scale carrier, whose fundamental the model must
 match within 0.5 dB (dfund_db). The model's noise figure, nr_db, is the 250 to 450 MHz noise of the
-same streams through one tap of the whole capacitance over that through the decoded taps, each
-over its own tone, in a spectrum of 2^15 samples of the 0.7 tone at the load. It also prints its
-rise to 63 % of the final fundamental after tap enable beside the transistors' (rise_model_ns and
-rise_transistors_ns). It does not run the sequencer.
+same streams through one tap of the whole capacitance, with ideal edges, over that through the
+decoded taps, each over its own tone, in a spectrum of 2^15 samples of the 0.7 tone at the load.
+nr_tone_db is the model on the tone bench's own streams and record (build/stim), laid on the
+transistors' time by the shift that best matches their load voltage over the decode burst, and
+measured as the tone bench measures its nr_db, so the two can be set side by side. The bench also
+prints its rise to 63 % of the final fundamental after tap enable beside the transistors'
+(rise_model_ns and rise_transistors_ns). It does not run the sequencer.
+
+The model bench gave these figures on the extracted leaves (`signoff sim signoff/jinfirpa.toml
+model --corner C --samples 0`). The first two rows are the working tree of commit e12941b with the
+tap slice's and the clock buffer's reworked layouts of the same day, and the last is commit e12941b
+itself, beside the transistors' own tone bench on that tree (`signoff sim signoff/jinfirpa.toml
+tone --corner ss_hot --samples 0`):
+
+| Corner | Tree | nr_db | nr_tone_db | dfund_db | Transistors' tone nr_db | CPU time |
+|---|---|---|---|---|---|---|
+| tt | reworked slice | 22.63 | 22.39 | 0.17 | | 9.7 min |
+| ss_hot | reworked slice | 22.15 | 21.28 | 0.16 | | 10.2 min |
+| ss_hot | e12941b | 21.05 | 19.72 | 0.04 | 17.37 | 9.8 min |
+
+At ss_hot on e12941b the model is 2.3 dB short of the transistors' noise. Its edges there scatter
+by 15.8 ps rms about their classes, the clock's timing error is 4.0 ps rms and the ports drop 12
+lone pulses of the decode burst. The model reproduces that timing error's statistics, not its
+realisation (design failure note "Edge classes that missed the slow corners' noise"). On the
+reworked slice the edges scatter by 3.2 ps at ss_hot and no lone pulse is dropped.
+
+`make edge-sweep MODEL_RUN=DIR` runs model/edge_sweep.py on the characterisation of a model bench
+run at tt. It widens or narrows the lone pulses, on both ports of every tap at once and then of one
+tap at a time, and finds the width error of a lone differential pulse (rfp less rfn) that costs
+1 dB of noise reduction in the model's long tone.
+
+On the characterisation of the tt run above, a lone differential pulse of one tap 21.2 ps wider
+(tap 4) or 22.1 ps wider (tap 5), or 27.8 ps narrower (tap 7), costs 1 dB, while the same error on
+every tap at once costs under 1 dB up to 160 ps either way, because the taps filter an error that
+each of them makes alike (model, `make edge-sweep MODEL_RUN=/tmp/model_run/tt/spec/model/tt`,
+8192 samples a point, 3.6 CPU minutes). A tile's lone-pulse width error must therefore stay well
+under 21 ps against the other tiles'.
 
 ## CPU time
 
