@@ -7,16 +7,16 @@ import sys
 import textwrap
 from pathlib import Path
 
-import numpy as np
+# Put the checkout first on the path, so that benchlib imports when the script runs from a run folder.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+import numpy as np  # noqa: E402
+
+from benchlib.docs import TableError, log_figures, replace_section  # noqa: E402
 
 FIGURES = (("carrier", "pout_dbm"), ("tone", "image_dbc"), ("tone", "nr_db"))
 HEADINGS = {"pout_dbm": "Output power (dBm)", "image_dbc": "Image (dBc)", "nr_db": "Noise below one tap (dB)"}
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NETLISTS = re.compile(r"^Not a sign-off\. (.+?); runs in ")
-
-
-class TableError(ValueError):
-    pass
 
 
 def sample_folders(out, bench, corner):
@@ -37,18 +37,7 @@ def read_figures(folder):
     log = folder / "post.log"
     if not log.is_file():
         return None, "no post.log"
-    figures = {}
-    for number, line in enumerate(log.read_text(errors="replace").splitlines(), start=1):
-        match = LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise TableError(f"{log}:{number}: {match.group(1)} is not a number: {match.group(2)!r}") from None
-        if not np.isfinite(value):
-            raise TableError(f"{log}:{number}: {match.group(1)} is not finite")
-        figures[match.group(1)] = value
+    figures, _ = log_figures(log)
     if not figures:
         return None, "post.log holds no figures"
     return figures, None
@@ -171,7 +160,7 @@ def main(argv=None):
                            args.command)
     section += "\n".join(rst_table(table(rows)))
     try:
-        Path(args.out).write_text(replace_section(args.out, section))
+        Path(args.out).write_text(replace_section(args.out, TITLE, section))
     except OSError as error:
         print(f"mismatch: FAIL, cannot write {args.out}: {error.strerror}")
         return 1
@@ -197,20 +186,6 @@ def section_head(samples, corner, netlists, commands):
     intro = textwrap.fill(INTRO.format(samples=samples, corner=corner, netlists=netlists), width=100)
     block = "\n".join("    " + command.strip() for command in commands)
     return f"{TITLE}\n{'-' * len(TITLE)}\n\n{intro}\n\n{block}\n\n"
-
-
-def replace_section(path, section):
-    """The document with its samples section, from the heading to the end, replaced."""
-    path = Path(path)
-    text = path.read_text() if path.is_file() else ""
-    lines = text.splitlines(keepends=True)
-    for number, line in enumerate(lines[:-1]):
-        if line.rstrip("\n") == TITLE and set(lines[number + 1].strip()) == {"-"}:
-            text = "".join(lines[:number])
-            break
-    if text and not text.endswith("\n\n"):
-        text = text.rstrip("\n") + "\n\n"
-    return text + section
 
 
 if __name__ == "__main__":

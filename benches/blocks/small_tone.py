@@ -2,14 +2,16 @@
 """Small-tone table of the tone bench"""
 
 import argparse
-import math
-import re
 import sys
 import textwrap
 from pathlib import Path
 
+# Put the checkout first on the path, so that benchlib imports when the script runs from a run folder.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benchlib.docs import TableError, log_figures, replace_section  # noqa: E402
+
 FIGURES = ("pout_dbm", "image_dbc", "nr_db", "setup_i_ps", "setup_q_ps")
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 GOAL_TYPICAL = ("tt", 30.0)
 GOAL_EVERY = 25.0
 HEADINGS = ("Corner", "Tone (dBm)", "Image (dBc)", "Image (dBm)", "Image goal (dBc)", "Goal",
@@ -22,10 +24,6 @@ INTRO = ("The table holds the tone bench with a baseband tone of amplitude {ampl
          "made by::")
 
 
-class TableError(ValueError):
-    pass
-
-
 def read_figures(folder):
     """Figures that the measure printed into post.log, or a reason why there are none."""
     log = Path(folder) / "post.log"
@@ -33,19 +31,7 @@ def read_figures(folder):
         return None, "did not run"
     if not log.is_file():
         return None, "no post.log"
-    figures = {}
-    lines = log.read_text(errors="replace").splitlines()
-    for number, line in enumerate(lines, start=1):
-        match = LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise TableError(f"{log}:{number}: {match.group(1)} is not a number: {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise TableError(f"{log}:{number}: {match.group(1)} is not finite")
-        figures[match.group(1)] = value
+    figures, lines = log_figures(log)
     if not figures:
         said = next((line.strip() for line in lines if line.strip()), "")
         return None, "no figures" + (f" ({said.replace('|', '/')})" if said else "")
@@ -110,20 +96,6 @@ def section(rows, amplitude, revision, commands):
     return text + "\n".join(table(rows)) + "\n"
 
 
-def replace_section(path, text):
-    """The document with its figures section, from the heading to the end, replaced."""
-    path = Path(path)
-    old = path.read_text() if path.is_file() else ""
-    lines = old.splitlines(keepends=True)
-    for number, line in enumerate(lines[:-1]):
-        if line.rstrip("\n") == TITLE and set(lines[number + 1].strip()) == {"-"}:
-            old = "".join(lines[:number])
-            break
-    if old and not old.endswith("\n\n"):
-        old = old.rstrip("\n") + "\n\n"
-    return old + text
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="small_tone.py")
     parser.add_argument("runs", help="folder of one tone run folder a corner")
@@ -146,8 +118,8 @@ def main(argv=None):
 
     # Write the document, failed corners too
     try:
-        Path(args.out).write_text(replace_section(args.out, section(rows, args.amplitude, args.revision,
-                                                                    args.command)))
+        text = section(rows, args.amplitude, args.revision, args.command)
+        Path(args.out).write_text(replace_section(args.out, TITLE, text))
     except OSError as error:
         print(f"small_tone: FAIL, cannot write {args.out}: {error.strerror}")
         return 1
