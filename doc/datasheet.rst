@@ -74,7 +74,7 @@ The benches use a lumped network with inductors of Q 15: 30.3 nH in series with 
 Results
 -------
 
-Every figure below comes from the CI run on a fresh clone of commit 0b0a19a (`bash .ci/run`),
+Every figure below comes from the CI run on a fresh clone of commit 3a8f9a5 (`bash .ci/run`),
 in which every leaf is simulated from its extracted layout. The Source column says whether it comes
 from the extracted leaves, from the model, from the sequencer's RTL or from its routed netlist.
 doc/drawn_leaves.rst sets these figures beside those of the schematic leaves.
@@ -82,24 +82,26 @@ doc/drawn_leaves.rst sets these figures beside those of the schematic leaves.
 ===================================================== ================ ============ ======= ====== ====== ========= =======
 Figure                                                Limit            tt           ss_cold ss_hot ff_hot Source    Bench
 ===================================================== ================ ============ ======= ====== ====== ========= =======
-Output power, full-scale carrier (dBm)                at least -2      5.37         4.34    4.28   6.09   extracted carrier
-Output power, 8 mismatch samples (dBm)                at least -2      5.36 to 5.37                       extracted carrier
-Output power of a 0.7 tone (dBm)                                       -1.06        -4.79   -5.08  -0.22  extracted tone
-Supply power, full-scale carrier (mW)                 at most 26 (tt)  17.3         13.3    13.4   22.1   extracted carrier
-Image rejection (dBc)                                 at least 30      42.7         31.9    33.3   44.7   extracted tone
-Image rejection, 8 mismatch samples (dBc)             at least 30      35.3 to 49.0                       extracted tone
-Noise 250-450 MHz below one tap, one tone period (dB) at least 20 (tt) 22.4         17.6    17.4   23.1   extracted tone
-Noise 250-450 MHz below one tap, 2^15 samples (dB)    at least 20      22.7         22.5    22.5   23.1   model     model
-Model fundamental minus transistors' (dB)             -0.5 to 0.5      0.17         0.16    0.17   0.13   model     model
-Wake-up, en to within 1 dB (ns)                       at most 30       15.90        16.25   16.11  15.69  extracted wake
-Rise to 63 % after tap enable, transistors (ns)                        1.57         1.99    1.95   1.34   extracted model
-Rise to 63 % after tap enable, model (ns)                              1.34         1.49    1.47   1.18   model     model
-Sleep current, clocks stopped (uA)                    at most 20                                   8.71   extracted sleep
-Lowest output, outp and outn (V)                                       -1.13        -0.95   -0.94  -1.26  extracted carrier
-Highest output, outp and outn (V)                                      2.31         2.02    1.99   2.55   extracted carrier
+Output power, full-scale carrier (dBm)                at least -2      5.36         4.34    4.27   6.08   extracted carrier
+Output power, 8 mismatch samples (dBm)                at least -2      5.36                               extracted carrier
+Output power of a 0.7 tone (dBm)                                       -1.06        -2.60   -2.78  -0.22  extracted tone
+Supply power, full-scale carrier (mW)                 at most 26 (tt)  18.8         14.5    14.6   24.2   extracted carrier
+Image rejection (dBc)                                 at least 30      43.3         39.2    43.2   46.7   extracted tone
+Image rejection, 8 mismatch samples (dBc)             at least 30      35.3 to 46.2                       extracted tone
+Noise 250-450 MHz below one tap, one tone period (dB) at least 20      22.4         21.6    21.7   23.0   extracted tone
+Noise 250-450 MHz below one tap, 2^15 samples (dB)    at least 20      22.6         22.1    22.1   23.1   model     model
+Noise below one tap, the tone's own record (dB)                        22.4         21.2    21.3   22.9   model     model
+Model fundamental minus transistors' (dB)             -0.5 to 0.5      0.17         0.16    0.16   0.14   model     model
+Wake-up, en to within 1 dB (ns)                       at most 30       15.90        16.32   16.32  15.76  extracted wake
+Rise to 63 % after tap enable, transistors (ns)                        1.58         2.01    2.00   1.38   extracted model
+Rise to 63 % after tap enable, model (ns)                              1.53         1.72    1.71   1.21   model     model
+Sleep current, clocks stopped (uA)                    at most 20                                   9.35   extracted sleep
+Lowest output, outp and outn (V)                                       -1.12        -0.96   -0.95  -1.25  extracted carrier
+Highest output, outp and outn (V)                                      2.29         2.01    2.00   2.56   extracted carrier
 Precharge gate side to the nearest rail (V)           at least 0.3     0.57         0.52    0.52   0.62   extracted carrier
-Set-up margin of the data to their phases (ps)                         145          66      67     179    extracted tone
-Hold margin after the phases (ps)                                      68           93      83     45     extracted tone
+Set-up margin of the I line to its phases (ps)                         177          122     120    205    extracted tone
+Set-up margin of the Q line to its phases (ps)                         177          111     109    203    extracted tone
+Hold margin after the phases, worse line (ps)                          48           62      47     30     extracted tone
 Sequencer testbench failures                          0                0                                  logic     logic
 Sequencer outputs unknown after reset                 0                0                                  logic     reset
 Sequencer worst setup slack, slow and fast (ns)       at least 0       0.347                              routed    flow
@@ -120,7 +122,7 @@ Model parameter (model bench)                    tt      ss_cold ss_hot  ff_hot
 Series resistance of a side's drivers (ohm)      3.98    4.92    5.69    3.49
 Array capacitance of a side (fF)                 1000    1089    1088    904
 Top-plate parasitic with the output wires (fF)   71.9    78.3    79.9    71.8
-Tap enable to the first port edge (ns)           0.50    0.65    0.63    0.34
+Tap enable to the first port edge (ns)           0.56    0.91    0.90    0.42
 ================================================ ======= ======= ======= =======
 
 The wake-up figure counts from en rising 20 ps after a clk450 edge, which the synchroniser misses,
@@ -129,9 +131,15 @@ what was tried. The noise figures are not power spectral densities. The tone ben
 spectra of one tone period (71.1 ns) and refers them to the array through the network model, and
 the model compares 2^15 samples at the load, where the network weights the band, so the 26 dB
 stretch row is out of reach with these taps (design review C-20). Image rejection misses the
-project's own targets of 40 dBc at every corner and 36 dBc in 30 samples (doc/mismatch.rst). At
-ss_cold and ss_hot the drawn tap slice costs 2.5 to 2.7 dB of tone power and about 4 dB of noise
-reduction on transistors against the schematic leaves (doc/drawn_leaves.rst).
+project's own targets of 40 dBc at every corner and 36 dBc in 30 samples (doc/mismatch.rst, whose
+tones were last run on the tap slice before its multiplexer was sized for the slow corners).
+
+The model's noise on the tone bench's own streams and record comes within 0.45 dB of the
+transistors' at every corner (22.4 against 22.4 dB at tt, 21.2 against 21.6 dB at ss_cold, 21.3
+against 21.7 dB at ss_hot, 22.9 against 23.0 dB at ff_hot). The tone bench's set-up figures read
+the true data lines only. Read on all four data lines at half the supply, the set-up at ss_cold is
+85.4 ps for I and 96.4 ps for Q, short of the project's goals of 90 ps on each line and 5 ps between
+them (design failure note "I and Q lines apart in set-up"). The hold at ff_hot is 30 ps.
 
 Sources: "extracted" is the whole circuit with every leaf extracted from its layout (capacitance
 only) and the top level's estimated wire loads between the leaves. "model" is the real-number model
@@ -167,7 +175,7 @@ the left, the decoupling on the right.
 
 .. image:: tapslice_layout.png
 
-One tap slice, 65.80 by 15.60 um: the I flip-flop and the p side below the shared vddd rail, the Q
+One tap slice, 71.80 by 15.60 um: the I flip-flop and the p side below the shared vddd rail, the Q
 flip-flop and the n side mirrored above it, and the lines that run through the column of nine.
 
 .. image:: clkbuf_layout.png
@@ -190,7 +198,7 @@ Area
 Block                               Area           Source
 =================================== ============== ===============================================
 pacore (drivers, array, decoupling) 69,570 um2     drawn, 334.15 by 208.2 um (signoff/pacore.toml)
-tapslice, 9 tiles                   9,283 um2      drawn, 65.80 by 15.60 um a tile (tapslice.toml)
+tapslice, 9 tiles                   10,128 um2     drawn, 71.80 by 15.60 um a tile (tapslice.toml)
 clkbuf                              3,232 um2      drawn, 65.2 by 49.57 um (signoff/clkbuf.toml)
 precharge                           2,024 um2      drawn, 45.8 by 44.2 um (signoff/precharge.toml)
 vddd decoupling, 30 pF              20,808 um2     estimated, not drawn
@@ -201,7 +209,7 @@ seq                                 2,549 um2      routed cell area, on a die of
 The drawn areas are those that the sign-off of each leaf prints (CELL.area_um2). The estimate comes
 from `python3 doc/area_estimate.py`, which takes each capacitor of the top level with 1 um around
 it, and each estimated wire between the leaves as a 1 um track as long as its load at 0.2 fF/um.
-The IP comes to about 108,000 um2 with the sequencer's cells and 121,000 um2 with its routed die,
+The IP comes to about 109,000 um2 with the sequencer's cells and 122,000 um2 with its routed die,
 before the leaves are assembled into one macro.
 
 Integration
@@ -233,9 +241,9 @@ tapslice rfp, rfn        Metal3          right edge, 4.44 and 11.16 um up
 tapslice di, dq          Metal4          bottom edge, 0.65 and 1.65 um in
 tapslice qi, qq          Metal4          top edge, above di and dq
 tapslice clk_i, clk_q    Metal4          through the tile, 3.15 and 4.65 um in
-tapslice sleep, tap_en   Metal4          through the tile, 9.15 and 46.65 um in
+tapslice sleep, tap_en   Metal4          through the tile, 9.15 and 49.65 um in
 tapslice p0 to p3        Metal4          through the tile, 18.15 to 27.15 um in
-tapslice vss, vddd       Metal4 straps   through the tile, 58.95 and 61.70 um in
+tapslice vss, vddd       Metal4 straps   through the tile, 64.95 and 67.70 um in
 tapslice idle            Metal4          centre rail, 42.65 um in
 clkbuf ph0 to ph3        Metal3          bottom edge, 17.7 to 45.3 um in
 clkbuf clk_en            Metal3          bottom edge, 57.7 um in

@@ -9,8 +9,10 @@ corners. Cases C-15 to C-20 come from a fresh reading of the shorter fill and th
 model by a reader who had only the specification and the plan. Cases R1-1 to R1-3 come from a
 reading of the first cut, and M-1 to M-6 from a reading of the half mode, the programmable notch
 and the macro before they were built. Cases C-21 to C-27 come from drawing the clock buffer, the
-tap slice and the precharge, and from judging every row on the extracted leaves. The last column
-names the bench or test that covers each case.
+tap slice and the precharge, and from judging every row on the extracted leaves. Cases L-1 to L-7
+come from a reading of the drawn leaves with runs at corners and on data that the project's benches
+did not hold, and H-1 to H-5 from a reading of the half mode's plan on the drawn tile before it was
+built. The last column names the bench or test that covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +374,106 @@ names the bench or test that covers each case.
      - LVS of the drawn clock buffer against cells/clkbuf.sp finds the crossed lines.
      - planted fault tests/faults/clkbuf_phase_lines_crossed.patch in signoff/clkbuf.toml, caught
        by lvs
+   * - L-1
+     - On the drawn leaves the 0.7 tone lost 3.7 to 4.0 dB from tt to ss_cold and ss_hot against
+       1.0 to 1.1 dB for the full-scale carrier, and the transistors' noise below one tap fell to
+       17.6 and 17.4 dB, under the specification's 20 dB.
+     - serious
+     - The multiplexer's stages are sized so that every node settles within a slot at the slow
+       corners with its drawn wire (design failure note "Slot timing lost at the slow corners in
+       the drawn tap slice"). The tone at ss_cold gave -2.60 dBm, 39.2 dBc and 21.6 dB (tone bench,
+       every leaf extracted).
+     - jinfirpa.toml, row function_noise (tone.nr_db at least 20 dB at every corner on
+       transistors); signoff/tapslice.toml, row pulse_error
+   * - L-2
+     - The model decoded every port as its stream delayed by whole slots, so its noise row read
+       22.5 dB at ss_cold where the transistors gave 17.6 dB.
+     - serious
+     - The model places each port's edges by class (direction, slot, the runs before) and moves
+       them with the clock's measured timing error, and it runs the tone bench's own streams
+       (nr_tone_db). On e12941b at ss_hot it still gave 19.72 dB against the transistors' 17.37 dB,
+       because it reproduces the timing error's statistics and not its sequence (design failure note
+       "Edge classes that missed the slow corners' noise").
+     - model bench at every corner, nr_tone_db beside the tone's nr_db in the datasheet;
+       tests/test_model_edges.py (known duty error in both signs, garbled edges)
+   * - L-3
+     - The tile's narrowest-pulse row was a stretch row at half a slot, which a lone pulse that
+       loses 45 ps passes.
+     - minor
+     - A gating row on the largest width error of a lone differential pulse over the tile bench's
+       patterns, at most 21 ps, the error on one tap that costs 1 dB of noise reduction in the
+       model's edge sweep (make edge-sweep). The tile gives 25.8 and 29.7 ps at ss_cold and ss_hot,
+       so the row stands open in signoff/pending with its attempts recorded.
+     - signoff/tapslice.toml, row pulse_error at every corner; tests/test_tile.py
+   * - L-4
+     - clk_i reached the slices through 13.2 fF of top-level wire against clk_q's 4.3 fF, because
+       the clock buffer's pins were not in the slices' track order.
+     - serious
+     - The clock buffer's pins stand straight below the slices' tracks, in their order, and the
+       block's own fan makes the four phase lines equal within 0.14 fF and the clocks within
+       0.18 fF (design failure note "Clock lines out of the slices' track order"). Read on all
+       four data lines at half the supply, the set-up at ss_cold is 85.4 ps for I and 96.4 ps for
+       Q, so the goals of 90 ps and of 5 ps between them are not met. The cause is inside the
+       tile (design failure note "I and Q lines apart in set-up"), and its fix is not made yet.
+     - signoff/clkbuf.toml (LVS, phase_width_spread); tone bench's set-up of I and Q at every
+       corner
+   * - L-5
+     - Sample 28 of the 30-sample table stopped at its operating point.
+     - minor
+     - The burst benches held clk_en high from time zero with every phase low, which left the
+       flip-flops' hold nodes undriven. clk_en now starts low and rises before the first ph2, as a
+       burst starts from sleep, with the seeds unchanged (design failure note "Carrier of a
+       mismatch sample stopped at its operating point").
+     - make mismatch, every sample run; the 8-sample rows in CI
+   * - L-6
+     - The half mode and the notch were not built, yet the open list did not name them.
+     - minor
+     - signoff/pending lists half_mode and notch until each is built.
+     - CI's printed list of open items
+   * - L-7
+     - With a tone of amplitude 0.1 the image was 27.6 dBc at tt and 5.5 dBc at ss_hot, because
+       edge errors that follow the data differ between I and Q.
+     - serious
+     - As L-1. The small tone runs at every corner as a make target and its table is recorded in
+       the document "Small tone", failures too. At tt it gives 27.8 dBc, held down by the
+       coupling between pacore's tap lines and by the record's own modulator noise (design failure
+       note "Small-tone image held down by pacore's tap lines"), whose fix is not made yet.
+     - make small-tone (goal 30 dBc at tt and 25 dBc at every corner)
+   * - H-1
+     - The decode's 8 ns burst gives each delay random data in only 16 to 29 of 44 slots, so an
+       AND or NOR rival passes the 90 % rule.
+     - blocker
+     - The decode reads only the 56 slots of a 24 ns random burst where every candidate delay
+       sees random data, and the best candidate must win at least 8 and lose at most 1 of the
+       slots where it and a rival differ. Built for normal mode; the half mode's candidates are
+       not built yet.
+     - tests/test_model.py and tests/test_model_edges.py (decode on its own streams, the rival
+       count in both orders); model bench at every corner
+   * - H-2
+     - On the unfolded stack the partner of slice 1 is 125 um away, which costs about 40 ps of
+       set-up at ss_hot.
+     - serious
+     - Not built yet. The stack will be folded (1 9 2 8 3 7 4 6 5) with pacore's first stages in
+       its order, and each partner line driven from its own half_en-gated stage.
+     - the tile's half-mode case at every corner (not built yet)
+   * - H-3
+     - With constant streams a late or misrouted partner gives the same full-scale carrier, and
+       the model keyed on a port's own history cannot see a late partner edge.
+     - serious
+     - Not built yet. The tile's half-mode case, a half-mode tone at tt and at the slow corner with
+       the least set-up, and edges keyed on the stream that changed will cover it.
+     - half mode (not built yet)
+   * - H-4
+     - The half mode's gated runs and the model fault's reruns would bring CI to 66 to 74 minutes.
+     - serious
+     - Not built yet. The half mode's carrier will run inside the model bench, and CI is budgeted
+       at 75 minutes with the half mode.
+     - CI time and each bench's CPU time in the README
+   * - H-5
+     - The model's half-mode drop is 6.02 dB by construction, so only the transistors can show
+       the drop, and 65 % of 17.3 mW is 11.2 mW.
+     - minor
+     - Not built yet. The drop will be gated from the model bench's two whole-circuit carriers.
+       Normal mode's supply at tt is now 18.8 mW after the multiplexer was sized for the slow
+       corners, which the half mode's supply row must take into account.
+     - model bench rows in half mode (not built yet)

@@ -77,21 +77,23 @@ Each leaf's own rows, on its schematic and on its extraction:
 ========================================= ============ ================================ ================================
 Leaf and row                              Limit        Schematic                        Extracted
 ========================================= ============ ================================ ================================
-clkbuf, spread of the phases' widths (ps) at most 2    0.05 / 0.13 / 0.15 / 0.04        0.55 / 0.88 / 1.02 / 0.48
-tapslice, set-up to the slot (ps)         at least 66  159.9 / 114.8 / 122.6 / 191.5    136.9 / 76.6 / 76.5 / 176.4
-tapslice, rfp to rfn crossing (ps)        at most 10   5.3 / 8.3 / 5.6 / 2.5            3.6 / 6.9 / 7.9 / 1.0
-tapslice, narrowest pulse (ps, stretch)   at least 139 265.2 / 247.5 / 248.6 / 264.9    266.1 / 230.4 / 217.3 / 265.9
+clkbuf, spread of the phases' widths (ps) at most 2    0.05 / 0.13 / 0.15 / 0.04        0.61 / 0.96 / 1.12 / 0.37
+tapslice, set-up to the slot (ps)         at least 66  156.1 / 67.1 / 105.2 / 187.3     154.9 / 91.3 / 94.2 / 183.3
+tapslice, rfp to rfn crossing (ps)        at most 10   2.2 / 5.0 / 3.8 / 2.7            3.3 / 7.8 / 5.4 / 1.5
+tapslice, lone pulse width error (ps)     at most 21   13.1 / 23.1 / 25.7 / 10.8        13.0 / 25.8 / 29.7 / 9.3
 precharge, settling from a rail (ns)      at most 4550 1531.5 / 2558.1 / 1811.9 / 915.9 1534.4 / 2561.9 / 1814.5 / 918.3
 pacore, output power of the core (dBm)    at least 1   not run                          5.60 / 4.63 / 4.56 / 6.26
 ========================================= ============ ================================ ================================
 
 Each cell gives tt / ss_cold / ss_hot / ff_hot. The extracted figures come from the leaves' own
-configurations in the same CI run, except the clock buffer's, which come from `signoff run
-signoff/clkbuf.toml` on the block with its output fan (below). The CI run gave 0.45 / 0.80 / 0.91
-/ 0.47 ps on the block before the fan. The schematic figures come from `signoff sim
-signoff/LEAF.toml BENCH --corner CORNER --schematic` on the schematics as committed (the tap
-slice's with its 1.17 um NAND4 pull-ups, sized for its drawn wire). pacore was drawn before this
-step, and its schematic row was not run again.
+configurations in the CI run on a fresh clone of 3a8f9a5, with the clock buffer's output fan, the
+tap slice's sizes for the slow corners and the clock buffer's bench loaded with their 1.8 um NAND2
+inputs. The CI run of 0b0a19a gave 0.45 / 0.80 / 0.91 / 0.47 ps for the clock buffer before the
+fan. The schematic figures come from `signoff sim signoff/LEAF.toml BENCH --corner CORNER
+--schematic` on the schematics as committed then (the clock buffer's and the precharge's at
+0b0a19a, the tap slice's at 3a8f9a5). pacore was drawn before this step, and its schematic row was
+not run again. The clock buffer's own bench also prints the lead of clk_i over p1 and of clk_q over
+p2, 74.3 and 72.2 ps at tt and 130.3 and 128.5 ps at ss_cold.
 
 The clock buffer's drawn wiring slows its phases (ph0 to p0 in 309 ps at tt against 262 ps on the
 schematic) and lengthens the lead of clk_i over p1 (64.8 ps against 46.5 ps), which its own bench
@@ -138,7 +140,64 @@ Equal clock lines close 5.4 ps of the 13.9 ps between the I and Q set-up, and th
 move. The 8.4 ps that remain do not come from the wire between the clock buffer and the stack,
 which is now the same on both clocks.
 
+Tap slice sized for the slow corners
+------------------------------------
+
+The drawn tap slice first lost the slot's timing at the slow corners, because its multiplexer's
+nodes did not settle within a slot with the drawn wire (design failure note "Slot timing lost at
+the slow corners in the drawn tap slice"). Its stages were then sized so that every node settles
+well within a slot at ss_cold and ss_hot. The whole circuit before and after, every leaf extracted,
+from the CI runs on fresh clones of 0b0a19a (before) and 3a8f9a5 (after, with the clock buffer's
+pins in the slices' order as above). Each cell gives tt / ss_cold / ss_hot / ff_hot:
+
+======================================= ================ ============================= =============================
+Figure                                  Limit            Before                        After
+======================================= ================ ============================= =============================
+Output power, full-scale carrier (dBm)  at least -2      5.37 / 4.34 / 4.28 / 6.09     5.36 / 4.34 / 4.27 / 6.08
+Supply power, full-scale carrier (mW)   at most 26 (tt)  17.3 / 13.3 / 13.4 / 22.1     18.8 / 14.5 / 14.6 / 24.2
+Output power of a 0.7 tone (dBm)                         -1.06 / -4.79 / -5.08 / -0.22 -1.06 / -2.60 / -2.78 / -0.22
+Image rejection (dBc)                   at least 30      42.7 / 31.9 / 33.3 / 44.7     43.3 / 39.2 / 43.2 / 46.7
+Image rejection, 8 samples at tt (dBc)  at least 30      35.3 to 49.0                  35.3 to 46.2
+Noise below one tap, tone (dB)          at least 20      22.4 / 17.6 / 17.4 / 23.1     22.4 / 21.6 / 21.7 / 23.0
+Noise below one tap, model (dB)         at least 20      22.7 / 22.5 / 22.5 / 23.1     22.6 / 22.1 / 22.1 / 23.1
+Model on the tone's streams (dB)                         not run                       22.4 / 21.2 / 21.3 / 22.9
+Wake-up (ns)                            at most 30       15.90 / 16.25 / 16.11 / 15.69 15.90 / 16.32 / 16.32 / 15.76
+Sleep current, ff_hot (uA)              at most 20       8.71                          9.35
+Set-up of I and Q (ps)                                   145 / 156, 66 / 80,           177 / 177, 122 / 111,
+                                                         67 / 79, 179 / 185            120 / 109, 205 / 203
+Hold of I and Q (ps)                                     68, 93, 83, 45 (worse line)   49 / 48, 75 / 62,
+                                                                                       56 / 47, 30 / 31
+======================================= ================ ============================= =============================
+
+The tone at the slow corners now comes within 0.3 to 0.4 dB of the first cut's schematic tap slice
+(-2.28 and -2.42 dBm in the table above), and the noise below one tap on transistors holds 21.6 dB
+at every corner. Set-up at ss_cold grew to 122 and 111 ps on the true lines that the tone bench
+reads (85.4 and 96.4 ps on the worse of each line's two wires). The hold at ff_hot fell to 30 ps,
+because the data now leave the flip-flops sooner. The supply power grew by 1.5 mW at tt, for the
+wider multiplexer and the larger load on the phase lines.
+
+The tile's own slot bench times every lone pulse of rfp - rfn over lone pulses, runs, the busiest
+patterns and 48 random bits (benchlib.tile). Its figures on the schematic (`signoff sim
+signoff/tapslice.toml slot --schematic`) and on the extracted tile (`signoff run
+signoff/tapslice.toml` in the CI run of 3a8f9a5), at tt / ss_cold / ss_hot / ff_hot:
+
+========================================= ============ ================================ ================================
+Tile row or figure                        Limit        Schematic                        Extracted
+========================================= ============ ================================ ================================
+Set-up to the slot, worse line (ps)       at least 66  156.1 / 67.1 / 105.2 / 187.3     154.9 / 91.3 / 94.2 / 183.3
+rfp to rfn crossing (ps)                  at most 10   2.2 / 5.0 / 3.8 / 2.7            3.3 / 7.8 / 5.4 / 1.5
+Hold after the slot, worse line (ps)                   82.0 / 137.8 / 120.3 / 54.8      61.5 / 105.2 / 97.6 / 48.9
+Lone pulse width error (ps)               at most 21   13.1 / 23.1 / 25.7 / 10.8        13.0 / 25.8 / 29.7 / 9.3
+I slots less Q slots, lone pulses (ps)                 -1.2 / 3.0 / 4.1 / -1.7          0.7 / 8.9 / 11.8 / 2.0
+========================================= ============ ================================ ================================
+
+The lone pulse's width error misses its row at ss_cold and ss_hot on the schematic as well as on
+the layout, so it lies in the circuit, and the row stands open in signoff/pending. The model's edge
+sweep finds 1 dB of noise reduction at 21.2 ps on one tap, while an error that every tap makes
+alike is filtered by the taps, so the whole circuit's noise holds.
+
 The design failure notes "Phase widths set by the clock gates' stack order", "Clock stopped at ss
 by the gate bus wiring", "Clock lines out of the slices' track order", "Set-up lost on the drawn
 data lines of the tap slice", "Runts at the slow corners from the drawn NAND4 outputs of the tap
-slice" and "Precharge extraction that never finished" record what the drawing first got wrong.
+slice", "Slot timing lost at the slow corners in the drawn tap slice" and "Precharge extraction that
+never finished" record what the drawing first got wrong.

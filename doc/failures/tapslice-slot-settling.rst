@@ -24,10 +24,14 @@ rfp - rfn against the slot grid. Three causes showed up, in this order of size a
    decoupling (3.3 pF). This put 25 mV rms of data-dependent ripple on vddd at ss_hot, where the
    whole circuit shows 3.8 mV rms at its pins (tone run at ss_hot with vddd saved). The bench
    therefore blamed the slice for a supply that it never sees.
-3. With an ideal supply, lone pulses in some slots still lost 20 to 24 ps at ss_hot, always when
-   a data line changed while the previous slot's edge was in flight through the multiplexer. The
-   data lines couple 0.6 to 1.2 fF to the NAND2 outputs of other slots (ib to a0 1.19 fF, i to e0
-   0.86 fF, q to e0 0.66 fF).
+3. With an ideal supply, lone pulses in some slots still lost 20 to 24 ps at ss_hot, most of all a
+   lone low slot of the Q line (slot 3) while the I line changes. The schematic tile with the same
+   sizes shows it too (25.7 ps at ss_hot, `signoff sim signoff/tapslice.toml slot --schematic`), so
+   it lies in the circuit and not in the drawing. Moving every coupling capacitor between the data
+   lines and the multiplexer's nodes to ground in the extracted netlist left it unchanged (29.7 to
+   29.2 ps), so it is not that coupling either. The likely cause is the NAND4's stacks, whose inner
+   nodes keep charge from earlier slots, so that the load on sp and sn depends on the data before
+   the edge. This is not yet shown by a run.
 
 Attempts
 --------
@@ -106,7 +110,8 @@ extracted, with the clock buffer's pins in the slices' order) gave -2.60 dBm, 39
 21.6 dB of noise below one tap at ss_cold, against -4.79 dBm, 31.9 dBc and 17.6 dB before. The
 figures at every corner are in the datasheet.
 
-The third cause is not mended. Lone pulses still lose up to 24 ps at ss_hot when a data line
-changes while an edge is in flight, and the I and Q lines differ by up to 12 ps in the tile bench.
-The data lines would have to be kept clear of the other slots' NAND2 outputs, or cross them
-equally from both polarities, in the redrawn tile of the half mode.
+The third cause is not mended, and the tile's row on the lone pulse's width error (at most 21 ps)
+stands open at ss_cold (25.8 ps) and ss_hot (29.7 ps). The whole circuit's noise below one tap holds
+the specification's 20 dB at every corner. The next step is a combining stage without a stack of
+four, for example two NAND2 and a NOR2, in the redrawn tile of the half mode, whose slots become
+NAND3 and change this stage anyway.

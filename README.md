@@ -30,32 +30,53 @@ rules, results with the source and run of every figure, the main curves, area an
 ## Status
 
 Every leaf is drawn: the clock buffer, the tap slice, pacore and the precharge. The CI run on a
-fresh clone of commit 0b0a19a, with an empty HOME, ran `make` and `make test` and ended
-with SIGNOFF PASS for all five configurations (jinfirpa, clkbuf, tapslice, pacore and precharge),
-and signoff/pending holds no open item. Every whole-circuit row was judged on the extracted leaves,
-so the sign-off's table reads "met" where it read "met on the schematic". The worst corner of each
-binding row:
+fresh clone of commit 3a8f9a5, with an empty HOME, ran `make` and `make test` and ended with SIGNOFF
+PASS for jinfirpa, clkbuf, pacore and precharge, and SIGNOFF OPEN for tapslice, whose row on the
+width error of a lone pulse stands in signoff/pending (below). Every whole-circuit row was judged
+on the extracted leaves. The worst corner of each binding row:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Output power, full-scale carrier | at least -2 dBm | 4.28 dBm | ss_hot | extracted |
-| Supply power at full scale | at most 26 mW | 17.3 mW | tt | extracted |
-| Wake-up | at most 30 ns | 16.25 ns | ss_cold | extracted |
-| Sleep current | at most 20 uA | 8.71 uA | ff_hot | extracted |
+| Output power, full-scale carrier | at least -2 dBm | 4.27 dBm | ss_hot | extracted |
+| Supply power at full scale | at most 26 mW | 18.8 mW | tt | extracted |
+| Wake-up | at most 30 ns | 16.32 ns | ss_cold | extracted |
+| Sleep current | at most 20 uA | 9.35 uA | ff_hot | extracted |
 | Image rejection, 8 mismatch samples | at least 30 dBc | 35.3 dBc | tt, sample 6 | extracted |
-| Image rejection without mismatch | at least 30 dBc | 31.9 dBc | ss_cold | extracted |
-| Noise 250 to 450 MHz below one tap | at least 20 dB | 22.5 dB | ss_cold | model |
+| Image rejection without mismatch | at least 30 dBc | 39.2 dBc | ss_cold | extracted |
+| Noise 250 to 450 MHz below one tap | at least 20 dB | 22.1 dB | ss_cold | model |
+| Noise 250 to 450 MHz below one tap, every corner (the project's row) | at least 20 dB | 21.6 dB | ss_cold | extracted |
 | Model fundamental minus transistors' | within 0.5 dB | 0.17 dB | tt | model against extracted |
 
 "Extracted" means the whole circuit with every leaf simulated from its extracted layout. The
-stretch rows give +5.37 dBm at tt (at least +2, met) and 22.5 dB of noise reduction (26 dB wanted,
-missed, design review C-20). doc/drawn_leaves.rst sets every row and the slot margins on the drawn
-leaves beside the schematic leaves. The layout costs 0.12 to 0.18 dB of output power, and at the
-slow corners the drawn tap slice costs 2.5 to 2.7 dB of tone power and about 4 dB of noise
-reduction on transistors. The project's own goals that are not met are a wake-up of 15 ns
-(doc/wake_up.rst), image rejection of 40 dBc at every corner and 36 dBc in 30 samples
-(doc/mismatch.rst: 34.8 dBc in the worst of 30 samples on the drawn leaves), and a CI time of 30 to
-40 minutes (below).
+stretch rows give +5.36 dBm at tt (at least +2, met) and 22.1 dB of noise reduction (26 dB wanted,
+missed, design review C-20).
+
+The tap slice's multiplexer is sized so that every node settles within a slot at the slow
+corners, which brought the 0.7 tone at ss_cold from -4.79 to -2.60 dBm, its noise below one tap on
+transistors from 17.6 to 21.6 dB and its image from 31.9 to 39.2 dBc (design failure note "Slot
+timing lost at the slow corners in the drawn tap slice", doc/drawn_leaves.rst). The model now
+places each port's edges, and its noise on the tone bench's own streams (nr_tone_db) is within
+0.45 dB of the transistors' at every corner.
+
+Open items and goals not met:
+
+- The tile's lone differential pulse is off its width by up to 25.8 ps at ss_cold and 29.7 ps at
+  ss_hot against the 21 ps of its row, which the model's edge sweep sets (signoff/pending).
+- The half mode and the programmable notch of the specification's later work are not built
+  (signoff/pending).
+- The tone bench prints the set-up of the I and Q lines at ss_cold as 121.8 and 110.7 ps, but it
+  reads the true lines only. Read on all four data lines at half the supply they are 85.4 and
+  96.4 ps, so the I line misses the goal of 90 ps and the lines part by 11 ps against the goal of
+  5 ps. The cause is a track of the tile's I flip-flop output beside ib (design failure note "I and
+  Q lines apart in set-up").
+- With a tone of amplitude 0.1 the image is 27.8 dBc at tt against the goal of 30 dBc, held down
+  by the coupling between pacore's tap lines (design failure note "Small-tone image held down by
+  pacore's tap lines").
+- The 30-sample table of doc/mismatch.rst is still that of the leaves before this change (34.8 dBc
+  in the worst sample). Its 30 carriers were run again on the mended slice and all ran, sample 28
+  included (5.357 to 5.361 dBm), but its 30 tones were not.
+- A wake-up of 15 ns (doc/wake_up.rst), image rejection of 40 dBc at every corner, and a CI time
+  of at most 60 minutes (below).
 
 ## Verification
 
@@ -69,7 +90,7 @@ the wires between the leaves.
 | Leaf | Configuration | Its own row |
 |---|---|---|
 | clkbuf | signoff/clkbuf.toml | Spread of the four phases' pulse widths at the slices' load, at most 2 ps |
-| tapslice | signoff/tapslice.toml | Set-up of the data to its slot, at least 66 ps, and the rfp to rfn crossing, at most 10 ps |
+| tapslice | signoff/tapslice.toml | Set-up of the data to its slot, at least 66 ps, the rfp to rfn crossing, at most 10 ps, and the width error of a lone differential pulse over lone pulses, runs, the busiest patterns and random bits, at most 21 ps |
 | pacore | signoff/pacore.toml | Output power of the core alone, at least +1 dBm |
 | precharge | signoff/precharge.toml | Settling of both outputs from a rail to within 10 mV of mid-rail, at most 4.55 us |
 
@@ -80,7 +101,7 @@ as its schematic.
 | Bench | What it runs | Rows |
 |---|---|---|
 | carrier | Whole circuit, full-scale carrier (constant I and Q streams), 30.5 ns | pout, pout_mismatch, pout_stretch, supply_power |
-| tone | Whole circuit, 0.7 DSM tone at 14.06 MHz, one tone period after settling | image, function, function_typ |
+| tone | Whole circuit, 0.7 DSM tone at 14.06 MHz, one tone period after settling | image, function, function_typ, function_noise |
 | wake | Whole circuit with the sequencer in d_cosim, 1.3 us of sleep, then en | wake |
 | sleep | Whole circuit, clocks stopped, 20 us | sleep_current |
 | model | Characterises the real-number model on the extracted pacore and a whole-circuit run, then runs it in Verilator | noise, noise_stretch, agreement |
@@ -222,9 +243,17 @@ $FLOW_HOME, KLayout, Python 3 with numpy and pytest, and `signoff`, the project'
 
 `make plots PLOT_RUNS=DIR PLOT_LABEL=TEXT` redraws the datasheet's curves from a sign-off run's
 folders with doc/plots.py (it needs matplotlib), `make layout-plot` redraws the leaves' pictures,
-and `python3 doc/area_estimate.py` prints the area estimate of the top level between the leaves. `make mismatch` runs 30 fixed-seed samples of the tone and the carrier at tt outside CI and writes
-their table into doc/mismatch.rst. `benches/blocks/crossed.sh` runs the block benches at the nine
-crossed corners of doc/crossed_corners.rst.
+and `python3 doc/area_estimate.py` prints the area estimate of the top level between the leaves.
+These make targets run outside CI and record their results, failures too:
+
+| Target | What it runs and writes |
+|---|---|
+| `make mismatch` | 30 fixed-seed samples of the tone and the carrier at tt, table in doc/mismatch.rst |
+| `make small-tone` | The tone bench with a baseband tone of amplitude 0.1 at every corner, table in doc/small_tone.rst (goals 30 dBc of image at tt and 25 dBc at every corner) |
+| `make edge-sweep MODEL_RUN=DIR` | The model's noise reduction against the width error of a lone pulse, on the characterisation of a model bench run at tt |
+
+`benches/blocks/crossed.sh` runs the block benches at the nine crossed corners of
+doc/crossed_corners.rst.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list in signoff/pending, which CI prints. While you design,
