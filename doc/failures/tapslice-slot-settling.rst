@@ -104,11 +104,20 @@ ss_hot    64.6         29.7         79.2 / 100.2     94.2 / 105.3
 ff_hot    8.0          9.3          176.7 / 185.3    183.3 / 188.3
 ========= ============ ============ ================ ================
 
-The crossing row's worst is 9.07 ps before (ss_hot) and 7.82 ps after (ss_cold). The "before" tile is the layout of e12941b run on the new bench. In the whole circuit the tone on
-transistors (`signoff sim signoff/jinfirpa.toml tone --corner ss_cold --samples 0`, every leaf
-extracted, with the clock buffer's pins in the slices' order) gave -2.60 dBm, 39.2 dBc of image and
-21.6 dB of noise below one tap at ss_cold, against -4.79 dBm, 31.9 dBc and 17.6 dB before. The
-figures at every corner are in the datasheet.
+The crossing row's worst is 9.07 ps before (ss_hot) and 7.82 ps after (ss_cold). The "before" tile is the layout of e12941b run on the new bench. In the whole circuit, every leaf
+extracted, the 0.7 tone gave these figures in the CI runs of 0b0a19a (before) and 3a8f9a5 (after,
+with the clock buffer's pins in the slices' order):
+
+========= ======================= ======================= =======================
+Corner    Tone (dBm)              Image (dBc)             Noise below one tap (dB)
+--------- ----------------------- ----------------------- -----------------------
+\         Before / after          Before / after          Before / after
+========= ======================= ======================= =======================
+tt        -1.06 / -1.06           42.7 / 43.3             22.4 / 22.4
+ss_cold   -4.79 / -2.60           31.9 / 39.2             17.6 / 21.6
+ss_hot    -5.08 / -2.78           33.3 / 43.2             17.4 / 21.7
+ff_hot    -0.22 / -0.22           44.7 / 46.7             23.1 / 23.0
+========= ======================= ======================= =======================
 
 The third cause is not mended, and the tile's row on the lone pulse's width error (at most 21 ps)
 stands open at ss_cold (25.8 ps) and ss_hot (29.7 ps). The whole circuit's noise below one tap holds

@@ -197,16 +197,27 @@ under 21 ps against the other tiles'.
 
 ## CPU time
 
-Each simulation is one ngspice thread. In the CI run of 0b0a19a on eight cores, with every leaf
-extracted, a carrier run took 3.7 to 4.9 minutes, a tone run 13.0 to 15.9, a wake run 7.1 to 8.0,
-the sleep run 8.0 and the model bench 7.1 a corner (wall time of each run with the machine full,
-about its CPU time). The flow took 1.7 minutes and the sequencer's tests seconds. The five
-configurations run at once, and the four leaves' own sign-offs (DRC, LVS, extraction and their
-rows at four corners) took about 3 to 4 minutes each beside the whole circuit's. The whole .ci/run
-took 58 minutes with an empty HOME: about 4 for `make` (the layouts and the carrier at tt), 1 for
-the unit tests and 54 for the sign-off, whose last 15 were the three planted faults of
-signoff/jinfirpa.toml (the model's fault reruns the model bench at four corners). The aim of 30 to
-40 minutes is not reached. No record was shortened to save time.
+Each simulation is one ngspice thread. The CI run of 3a8f9a5 on eight cores, with every leaf
+extracted, gave these wall times a run. During its first 12 minutes five tone runs of the 30-sample
+table ran beside it, and one or two other simulations ran beside it for most of the rest, so the
+wall times are above the CPU times. Sampled with ps during the tone and model runs, each ngspice
+process got 0.65 to 0.77 of a core.
+
+| Bench | Runs | Wall time a run (min) | Wall time, all runs (min) |
+|---|---|---|---|
+| carrier | 12 (4 corners, 8 samples) | 7.0 to 9.2 | 101 |
+| tone | 12 (4 corners, 8 samples) | 17.9 to 20.8 | 234 |
+| wake | 4 | 13.3 to 14.1 | 55 |
+| sleep | 1 | 13.5 | 14 |
+| model | 4 | 13.1 to 16.0 | 60 |
+
+The planted faults rerun the carrier and the model bench at four corners (20 minutes of the run).
+The whole .ci/run took 96 minutes with an empty HOME, and 398 CPU minutes (user time of `time bash
+.ci/run`, not counting the simulations that ran beside it). The tone bench is the longest run, and
+the model bench grew by about a third with its 24 ns decode burst. 398 CPU minutes fill eight cores
+for 50 minutes, but this machine gave each process 0.65 to 0.77 of a core, so CI's aim of at most
+60 minutes is not met here, and the specification's aim of 30 minutes is not reached either. No
+record was shortened to save time.
 
 The wake and sleep runs were cut from about 20 CPU minutes each to about 7 without shortening
 any record. Each step below was measured with `signoff sim signoff/jinfirpa.toml BENCH --corner tt
