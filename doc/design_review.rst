@@ -435,7 +435,8 @@ built. The last column names the bench or test that covers each case.
        edge errors that follow the data differ between I and Q.
      - serious
      - As L-1. The small tone runs at every corner as a make target and its table is recorded in
-       the document "Small tone", failures too. At tt it gives 27.8 dBc, held down by the
+       the document "Small tone", failures too. It gives 27.8 / 19.1 / 16.9 / 30.1 dBc at tt /
+       ss_cold / ss_hot / ff_hot (make small-tone on d886483), held down by the
        coupling between pacore's tap lines and by the record's own modulator noise (design failure
        note "Small-tone image held down by pacore's tap lines"), whose fix is not made yet.
      - make small-tone (goal 30 dBc at tt and 25 dBc at every corner)

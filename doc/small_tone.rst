@@ -39,48 +39,42 @@ Image rejection at every corner     at least 25 dBc
 Results
 -------
 
-The make target was run once, at tt only, and wrote the section below in 15 CPU minutes. That run
-simulated a tree whose tap slice, clock buffer layout and top-level phase wires carried uncommitted
-changes, so its figures belong to that tree, whose netlists are named by their hashes in
-netlists.txt beside the run. The committed circuit was run as well, from decks that tonerun.py
-built with the committed top level and burst levels and the netlists that signoff sim had extracted
-from the committed layouts, once with clk_en high from time zero, as the benches stood then, and
-once with clk_en rising at 100 ps, as they stand now (design failure note "Carrier of a mismatch
-sample stopped at its operating point"). Every figure is from the extracted leaves at tt:
+The section below comes from ``make small-tone`` at every corner on commit d886483, whose circuit
+is that of the CI run of 3a8f9a5 (the tap slice sized for the slow corners). The image misses its
+goals at tt (27.8 dBc), ss_cold (19.1 dBc) and ss_hot (16.9 dBc), and meets it at ff_hot
+(30.1 dBc). On the leaves before the tap slice was sized for the slow corners the same bench gave
+27.6 dBc at tt and 5.5 dBc at ss_hot, with a carrier leak of -15.4 dBc there.
 
-================================ ================= ================= =================
-Figure, tone of 0.1, tt          Committed,        Committed,        Tree of the
-                                 clk_en high       clk_en rising     make run
-================================ ================= ================= =================
-Tone (dBm)                       -18.01            -18.01            -17.99
-Image (dBc)                      27.60             27.59             27.86
-Image (dBm)                      -45.61            -45.60            -45.85
-Noise below one tap (dB)         27.53             27.53             27.53
-Set-up of I and Q (ps)           146.4 and 158.3   146.4 and 158.3   180.1 and 180.4
-Supply power (mW)                17.17             17.17             18.63
-================================ ================= ================= =================
+At tt the tone is about 17 dB weaker than the 0.7 tone (-1.06 dBm and 43.3 dBc in the CI run of
+3a8f9a5), and its image only about 2 dB weaker, so most of what the image bin holds does not fall
+with the tone. Two causes were found, both in the design failure note "Small-tone image held down
+by pacore's tap lines": the coupling between pacore's drawn tap lines of the same side, which makes
+each first stage's delay follow its neighbours' data, and the record itself, whose one tone period
+leaves the modulator's own noise in the image bin (30.5 to 34.1 dBc for the ideal slot model at the
+same latency). Neither is mended yet.
 
-The datasheet's 0.7 tone gave -1.06 dBm and 42.7 dBc at tt (CI run of 0b0a19a, extracted), an image
-at -43.8 dBm. The small tone is about 17 dB weaker and its image only about 2 dB weaker, so at tt
-most of what the image bin holds does not fall with the tone. The image misses the 30 dBc goal at tt
-in all three runs. The other corners have not been run.
+Before the burst benches started clk_en low, the committed circuit of e12941b gave the same
+figures at tt with clk_en high from time zero (27.60 dBc) and rising at 100 ps (27.59 dBc), so that
+change does not move this table.
 
 Figures
 -------
 
-The table holds the tone bench with a baseband tone of amplitude 0.1 at tt, whole circuit, with
-every drawn leaf simulated from its extracted layout (capacitance only). The image in dBm is the
-tone power less the image in dBc. A corner whose run stopped, or printed no figure, is listed as
-failed. This section was written by ``make small-tone`` from the runs of commit e12941b with
-uncommitted changes, made by::
+The table holds the tone bench with a baseband tone of amplitude 0.1 at tt, ss_cold, ss_hot and
+ff_hot, whole circuit, with every drawn leaf simulated from its extracted layout (capacitance only).
+The image in dBm is the tone power less the image in dBc. A corner whose run stopped, or printed no
+figure, is listed as failed. This section was written by ``make small-tone`` from the runs of commit
+d886483, made by::
 
-python3 -m benchlib.stimulus --out build/small_tone/stim --amplitude 0.1 signoff extract
-signoff/jinfirpa.toml --out build/small_tone/extract --to build/small_tone/extracted python3
-benches/blocks/tonerun.py --stim build/small_tone/stim --extracted build/small_tone/extracted --out
-build/small_tone/runs --corners tt -j 2
+    python3 -m benchlib.stimulus --out build/small_tone/stim --amplitude 0.1
+    signoff extract signoff/jinfirpa.toml --out build/small_tone/extract --to build/small_tone/extracted
+    python3 benches/blocks/tonerun.py --stim build/small_tone/stim --extracted build/small_tone/extracted --out build/small_tone/runs --corners tt ss_cold ss_hot ff_hot -j 4
 
-====== ========== =========== =========== ================ ====== ======================== ============= ============= ========
-Corner Tone (dBm) Image (dBc) Image (dBm) Image goal (dBc) Goal   Noise below one tap (dB) Set-up I (ps) Set-up Q (ps) Run
-====== ========== =========== =========== ================ ====== ======================== ============= ============= ========
-tt     -17.99     27.86       -45.85      30               missed 27.53                    180.1         180.4         complete
-====== ========== =========== =========== ================ ====== ======================== ============= ============= ========
+======= ========== =========== =========== ================ ====== ======================== ============= ============= ========
+Corner  Tone (dBm) Image (dBc) Image (dBm) Image goal (dBc) Goal   Noise below one tap (dB) Set-up I (ps) Set-up Q (ps) Run
+======= ========== =========== =========== ================ ====== ======================== ============= ============= ========
+tt      -17.99     27.76       -45.75      30               missed 27.51                    179.9         180.3         complete
+ss_cold -19.68     19.13       -38.81      25               missed 25.59                    122.0         111.9         complete
+ss_hot  -19.92     16.94       -36.86      25               missed 25.50                    119.3         109.6         complete
+ff_hot  -17.16     30.08       -47.24      25               met    28.00                    203.2         200.6         complete
+======= ========== =========== =========== ================ ====== ======================== ============= ============= ========

@@ -69,9 +69,10 @@ Open items and goals not met:
   96.4 ps, so the I line misses the goal of 90 ps and the lines part by 11 ps against the goal of
   5 ps. The cause is a track of the tile's I flip-flop output beside ib (design failure note "I and
   Q lines apart in set-up").
-- With a tone of amplitude 0.1 the image is 27.8 dBc at tt against the goal of 30 dBc, held down
-  by the coupling between pacore's tap lines (design failure note "Small-tone image held down by
-  pacore's tap lines").
+- With a tone of amplitude 0.1 the image is 27.8 dBc at tt against the goal of 30 dBc, and 19.1 and
+  16.9 dBc at ss_cold and ss_hot against 25 dBc (5.5 dBc at ss_hot before), held down by the
+  coupling between pacore's tap lines (design failure note "Small-tone image held down by pacore's
+  tap lines", document "Small tone").
 - The 30-sample table of doc/mismatch.rst is still that of the leaves before this change (34.8 dBc
   in the worst sample). Its 30 carriers were run again on the mended slice and all ran, sample 28
   included (5.357 to 5.361 dBm), but its 30 tones were not.
