@@ -74,8 +74,7 @@ def tone(wave_dir, stim, args):
     streams = load_streams(stim)
     wave = read_wave(Path(wave_dir) / "tone.wave", TONE_COLUMNS)
     t, vload = wave["time"], wave["vload"]
-    matching = network.Network(ca=args.ca, l1=args.l1, cp=args.cp, l2=args.l2, q=args.q,
-                               r_load=args.r_load)
+    matching = network_of(args)
     figures = {
         "pout_dbm": spectrum.tone_pout_dbm(t, vload, t0, t1, args.r_load),
         "image_dbc": spectrum.image_dbc(t, vload, t0, t1),
@@ -101,7 +100,7 @@ def wake(wave_dir, stim, args):
 MEASURES = {"carrier": carrier, "tone": tone, "wake": wake}
 
 
-def main(argv=None):
+def argument_parser():
     default = network.matched()
     parser = argparse.ArgumentParser(prog="python3 -m benchlib.measure")
     parser.add_argument("bench", choices=MEASURES)
@@ -115,6 +114,17 @@ def main(argv=None):
     parser.add_argument("--l2", type=float, default=default.l2, help="series inductor at the load, H")
     parser.add_argument("--q", type=float, default=default.q, help="inductor quality factor")
     parser.add_argument("--r-load", type=float, default=default.r_load, help="load resistance, ohm")
+    return parser
+
+
+def network_of(args):
+    """The matching network that the measure refers the tone's noise through."""
+    return network.Network(ca=args.ca, l1=args.l1, cp=args.cp, l2=args.l2, q=args.q,
+                           r_load=args.r_load)
+
+
+def main(argv=None):
+    parser = argument_parser()
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no wave folder: give --dir or set SIGNOFF_DIR")

@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import re
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "model"))
 
-from benchlib import dsm, measure, network, slots, spectrum, stimulus, timebase, timing  # noqa: E402
+from benchlib import dsm, measure, slots, spectrum, stimulus, timebase, timing  # noqa: E402
 from benchlib.wave import MeasureError, print_figures, read_wave  # noqa: E402
 import edge_timing  # noqa: E402
 
@@ -592,15 +593,17 @@ def tone_network(config=ROOT / "signoff/jinfirpa.toml"):
         post = next(bench["post"] for bench in benches if bench.get("name") == "tone")
     except (OSError, KeyError, StopIteration, tomllib.TOMLDecodeError) as error:
         raise CharacteriseError(f"{config}: no tone bench with a measure ({error})") from None
-    values = dict(re.findall(r"--(ca|l1|cp|l2|q|r-load)\s+(\S+)", post))
-    default = network.matched()
+
+    # Read the post line with the measure's own parser, so that no option is left at its default
+    words = shlex.split(post)
+    command = ["python3", "-m", "benchlib.measure"]
+    if words[:len(command)] != command:
+        raise CharacteriseError(f"{config}: the tone bench's post is not {' '.join(command)}: {post!r}")
     try:
-        return network.Network(ca=float(values.get("ca", default.ca)), l1=float(values.get("l1", default.l1)),
-                               cp=float(values.get("cp", default.cp)), l2=float(values.get("l2", default.l2)),
-                               q=float(values.get("q", default.q)),
-                               r_load=float(values.get("r-load", default.r_load)))
-    except ValueError as error:
-        raise CharacteriseError(f"{config}: the tone bench's network does not read ({error})") from None
+        args = measure.argument_parser().parse_args(words[len(command):])
+    except SystemExit:
+        raise CharacteriseError(f"{config}: the tone bench's network does not read: {post!r}") from None
+    return measure.network_of(args)
 
 
 def model_shift(earliest):

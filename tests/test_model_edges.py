@@ -318,6 +318,16 @@ def test_tone_network_is_the_tone_measures_own():
     assert matching.l2 == pytest.approx(7.66e-9)
 
 
+@pytest.mark.parametrize("post", ["python3 -m benchlib.measure tone --ca 1p --l3 2n",
+                                  "python3 -m benchlib.measure tone --cp one",
+                                  "python3 benches/fft.py --ca 0.986e-12"])
+def test_tone_network_fails_on_a_measure_line_it_cannot_read(tmp_path, post):
+    path = tmp_path / "config.toml"
+    path.write_text(f'[[bench]]\nname = "tone"\npost = "{post}"\n')
+    with pytest.raises(characterise.CharacteriseError, match="tone bench"):
+        characterise.tone_network(path)
+
+
 def test_tone_network_fails_without_a_tone_bench(tmp_path):
     path = tmp_path / "config.toml"
     path.write_text('[[bench]]\nname = "carrier"\npost = "python3 -m benchlib.measure carrier"\n')
