@@ -49,6 +49,12 @@ your network. Only capacitors and rhigh resistors touch them inside the IP. Thei
 must stay off from -1.4 to +2.7 V, so plain diodes to vdda and vss cannot be used there. The
 network must give the outputs no DC path, because the precharge alone sets their common mode.
 
+Every bench changes din_i 242 ps after each rising edge of ph0 and ph2 and din_q 242 ps after each
+rising edge of ph1 and ph3, so that at tt each stream changes a full slot away from the clock edge
+of its flip-flops. The whole-circuit figures below were taken with that timing, and no bench drives
+any other. Streams that change together on the rising edges of ph0 and ph2 were seen to be captured
+wrongly at 1.08 V and at the slow corners.
+
 Operation
 ---------
 
@@ -79,35 +85,35 @@ in which every leaf is simulated from its extracted layout. The Source column sa
 from the extracted leaves, from the model, from the sequencer's RTL or from its routed netlist.
 doc/drawn_leaves.rst sets these figures beside those of the schematic leaves.
 
-===================================================== ================ ============ ======= ====== ====== ========= =======
-Figure                                                Limit            tt           ss_cold ss_hot ff_hot Source    Bench
-===================================================== ================ ============ ======= ====== ====== ========= =======
-Output power, full-scale carrier (dBm)                at least -2      5.36         4.34    4.27   6.08   extracted carrier
-Output power, 8 mismatch samples (dBm)                at least -2      5.36                               extracted carrier
-Output power of a 0.7 tone (dBm)                                       -1.06        -2.60   -2.78  -0.22  extracted tone
-Supply power, full-scale carrier (mW)                 at most 26 (tt)  18.8         14.5    14.6   24.2   extracted carrier
-Image rejection (dBc)                                 at least 30      43.3         39.2    43.2   46.7   extracted tone
-Image rejection, 8 mismatch samples (dBc)             at least 30      35.3 to 46.2                       extracted tone
-Noise 250-450 MHz below one tap, one tone period (dB) at least 20      22.4         21.6    21.7   23.0   extracted tone
-Noise 250-450 MHz below one tap, 2^15 samples (dB)    at least 20      22.6         22.1    22.1   23.1   model     model
-Noise below one tap, the tone's own record (dB)                        22.4         21.2    21.3   22.9   model     model
-Model fundamental minus transistors' (dB)             -0.5 to 0.5      0.17         0.16    0.16   0.14   model     model
-Wake-up, en to within 1 dB (ns)                       at most 30       15.90        16.32   16.32  15.76  extracted wake
-Rise to 63 % after tap enable, transistors (ns)                        1.58         2.01    2.00   1.38   extracted model
-Rise to 63 % after tap enable, model (ns)                              1.53         1.72    1.71   1.21   model     model
-Sleep current, clocks stopped (uA)                    at most 20                                   9.35   extracted sleep
-Lowest output, outp and outn (V)                                       -1.12        -0.96   -0.95  -1.25  extracted carrier
-Highest output, outp and outn (V)                                      2.29         2.01    2.00   2.56   extracted carrier
-Precharge gate side to the nearest rail (V)           at least 0.3     0.57         0.52    0.52   0.62   extracted carrier
-Set-up margin of the I line to its phases (ps)                         177          122     120    205    extracted tone
-Set-up margin of the Q line to its phases (ps)                         177          111     109    203    extracted tone
-Hold margin after the phases, worse line (ps)                          48           62      47     30     extracted tone
-Sequencer testbench failures                          0                0                                  logic     logic
-Sequencer outputs unknown after reset                 0                0                                  logic     reset
-Sequencer worst setup slack, slow and fast (ns)       at least 0       0.347                              routed    flow
-Sequencer worst hold slack, slow and fast (ns)        at least 0       0.068                              routed    flow
-Sequencer routed violations                           0                0                                  routed    flow
-===================================================== ================ ============ ======= ====== ====== ========= =======
+================================================================== ================ ============ ======= ====== ====== ========= =======
+Figure                                                             Limit            tt           ss_cold ss_hot ff_hot Source    Bench
+================================================================== ================ ============ ======= ====== ====== ========= =======
+Output power, full-scale carrier (dBm)                             at least -2      5.36         4.34    4.27   6.08   extracted carrier
+Output power, 8 mismatch samples (dBm)                             at least -2      5.36                               extracted carrier
+Output power, 0.7 tone at 14.06 MHz (dBm)                                           -1.06        -2.60   -2.78  -0.22  extracted tone
+Supply power, full-scale carrier (mW)                              at most 26 (tt)  18.8         14.5    14.6   24.2   extracted carrier
+Image rejection, 0.7 tone at 14.06 MHz (dBc)                       at least 30      43.3         39.2    43.2   46.7   extracted tone
+Image rejection, 0.7 tone at 14.06 MHz, 8 mismatch samples (dBc)   at least 30      35.3 to 46.2                       extracted tone
+Noise 250-450 MHz below one tap, one tone period (dB)              at least 20      22.4         21.6    21.7   23.0   extracted tone
+Noise 250-450 MHz below one tap, 2^15 samples (dB)                 at least 20      22.6         22.1    22.1   23.1   model     model
+Noise below one tap, the tone's own record (dB)                                     22.4         21.2    21.3   22.9   model     model
+Model fundamental minus transistors' (dB)                          -0.5 to 0.5      0.17         0.16    0.16   0.14   model     model
+Wake-up, en to within 1 dB (ns)                                    at most 30       15.90        16.32   16.32  15.76  extracted wake
+Rise to 63 % after tap enable, transistors (ns)                                     1.58         2.01    2.00   1.38   extracted model
+Rise to 63 % after tap enable, model (ns)                                           1.53         1.72    1.71   1.21   model     model
+Sleep current, clocks stopped (uA)                                 at most 20                                   9.35   extracted sleep
+Lowest output, outp and outn (V)                                                    -1.12        -0.96   -0.95  -1.25  extracted carrier
+Highest output, outp and outn (V)                                                   2.29         2.01    2.00   2.56   extracted carrier
+Precharge gate side to the nearest rail (V)                        at least 0.3     0.57         0.52    0.52   0.62   extracted carrier
+Set-up margin of the I line to its phases (ps)                                      177          122     120    205    extracted tone
+Set-up margin of the Q line to its phases (ps)                                      177          111     109    203    extracted tone
+Hold margin after the phases, worse line (ps)                                       48           62      47     30     extracted tone
+Sequencer testbench failures                                       0                0                                  logic     logic
+Sequencer outputs unknown after reset                              0                0                                  logic     reset
+Sequencer worst setup slack, slow and fast (ns)                    at least 0       0.347                              routed    flow
+Sequencer worst hold slack, slow and fast (ns)                     at least 0       0.068                              routed    flow
+Sequencer routed violations                                        0                0                                  routed    flow
+================================================================== ================ ============ ======= ====== ====== ========= =======
 
 The drawn precharge alone, on 40 unit capacitors a side, settles both outputs from a rail to 10 mV
 from mid-rail in 2.56 us at ss_cold (signoff/precharge.toml, extracted, same CI run). Two more
@@ -130,9 +136,15 @@ so it is the slowest case. The project's goal of 15 ns is not met, and doc/wake_
 what was tried. The noise figures are not power spectral densities. The tone bench compares
 spectra of one tone period (71.1 ns) and refers them to the array through the network model, and
 the model compares 2^15 samples at the load, where the network weights the band, so the 26 dB
-stretch row is out of reach with these taps (design review C-20). Image rejection misses the
-project's own targets of 40 dBc at every corner and 36 dBc in 30 samples (doc/mismatch.rst, whose
-tones were last run on the tap slice before its multiplexer was sized for the slow corners).
+stretch row is out of reach with these taps (design review C-20). With the 0.7 tone at 14.06 MHz,
+image rejection misses the project's own targets of 40 dBc at every corner and 36 dBc in 30 samples
+(doc/mismatch.rst, whose tones were last run on the tap slice before its multiplexer was sized for
+the slow corners).
+
+The image depends on the tone's frequency and amplitude, because the slot timing errors behind it
+follow the data. A 0.7 tone at 28.1 MHz was seen to give less than 30 dBc at ss_cold and ss_hot,
+and no bench of the project runs that tone. A tone of 0.1 at 14.06 MHz gives 27.8 dBc at tt
+(extracted, `make small-tone` on commit d886483, document "Small tone").
 
 The model's noise on the tone bench's own streams and record comes within 0.45 dB of the
 transistors' at every corner (22.4 against 22.4 dB at tt, 21.2 against 21.6 dB at ss_cold, 21.3

@@ -9,7 +9,7 @@ corners. Cases C-15 to C-20 come from a fresh reading of the shorter fill and th
 model by a reader who had only the specification and the plan. Cases R1-1 to R1-3 come from a
 reading of the first cut, and M-1 to M-6 from a reading of the half mode, the programmable notch
 and the macro before they were built. Cases C-21 to C-27 come from drawing the clock buffer, the
-tap slice and the precharge, and from judging every row on the extracted leaves. Cases L-1 to L-7
+tap slice and the precharge, and from judging every row on the extracted leaves. Cases L-1 to L-8
 come from a reading of the drawn leaves with runs at corners and on data that the project's benches
 did not hold, and H-1 to H-5 from a reading of the half mode's plan on the drawn tile before it was
 built. The last column names the bench or test that covers each case.
@@ -440,6 +440,12 @@ built. The last column names the bench or test that covers each case.
        coupling between pacore's tap lines and by the record's own modulator noise (design failure
        note "Small-tone image held down by pacore's tap lines"), whose fix is not made yet.
      - make small-tone (goal 30 dBc at tt and 25 dBc at every corner)
+   * - L-8
+     - Streams changing together on ph0 and ph2 edges are captured wrongly at 1.08 V, and a 0.7 tone
+       at 28.1 MHz gives under 30 dBc at ss.
+     - minor
+     - The datasheet gives the stream timing and names the tones.
+     - datasheet
    * - H-1
      - The decode's 8 ns burst gives each delay random data in only 16 to 29 of 44 slots, so an
        AND or NOR rival passes the 90 % rule.

@@ -41,8 +41,8 @@ on the extracted leaves. The worst corner of each binding row:
 | Supply power at full scale | at most 26 mW | 18.8 mW | tt | extracted |
 | Wake-up | at most 30 ns | 16.32 ns | ss_cold | extracted |
 | Sleep current | at most 20 uA | 9.35 uA | ff_hot | extracted |
-| Image rejection, 8 mismatch samples | at least 30 dBc | 35.3 dBc | tt, sample 6 | extracted |
-| Image rejection without mismatch | at least 30 dBc | 39.2 dBc | ss_cold | extracted |
+| Image rejection, 0.7 tone at 14.06 MHz, 8 mismatch samples | at least 30 dBc | 35.3 dBc | tt, sample 6 | extracted |
+| Image rejection, 0.7 tone at 14.06 MHz, without mismatch | at least 30 dBc | 39.2 dBc | ss_cold | extracted |
 | Noise 250 to 450 MHz below one tap | at least 20 dB | 22.1 dB | ss_cold | model |
 | Noise 250 to 450 MHz below one tap, every corner (the project's row) | at least 20 dB | 21.6 dB | ss_cold | extracted |
 | Model fundamental minus transistors' | within 0.5 dB | 0.17 dB | tt | model against extracted |
@@ -51,12 +51,12 @@ on the extracted leaves. The worst corner of each binding row:
 stretch rows give +5.36 dBm at tt (at least +2, met) and 22.1 dB of noise reduction (26 dB wanted,
 missed, design review C-20).
 
-The tap slice's multiplexer is sized so that every node settles within a slot at the slow
-corners, which brought the 0.7 tone at ss_cold from -4.79 to -2.60 dBm, its noise below one tap on
-transistors from 17.6 to 21.6 dB and its image from 31.9 to 39.2 dBc (design failure note "Slot
-timing lost at the slow corners in the drawn tap slice", doc/drawn_leaves.rst). The model now
-places each port's edges, and its noise on the tone bench's own streams (nr_tone_db) is within
-0.45 dB of the transistors' at every corner.
+The tap slice's multiplexer is sized so that every node settles within a slot at the slow corners,
+which brought the 0.7 tone at 14.06 MHz at ss_cold from -4.79 to -2.60 dBm, its noise below one tap
+on transistors from 17.6 to 21.6 dB and its image from 31.9 to 39.2 dBc (design failure note "Slot
+timing lost at the slow corners in the drawn tap slice", doc/drawn_leaves.rst). The model now places
+each port's edges, and its noise on the tone bench's own streams (nr_tone_db) is within 0.45 dB of
+the transistors' at every corner.
 
 Open items and goals not met:
 
@@ -69,15 +69,15 @@ Open items and goals not met:
   96.4 ps, so the I line misses the goal of 90 ps and the lines part by 11 ps against the goal of
   5 ps. The cause is a track of the tile's I flip-flop output beside ib (design failure note "I and
   Q lines apart in set-up").
-- With a tone of amplitude 0.1 the image is 27.8 dBc at tt against the goal of 30 dBc, and 19.1 and
-  16.9 dBc at ss_cold and ss_hot against 25 dBc (5.5 dBc at ss_hot before), held down by the
-  coupling between pacore's tap lines (design failure note "Small-tone image held down by pacore's
-  tap lines", document "Small tone").
+- With a tone of amplitude 0.1 at 14.06 MHz the image is 27.8 dBc at tt against the goal of 30 dBc,
+  and 19.1 and 16.9 dBc at ss_cold and ss_hot against 25 dBc (5.5 dBc at ss_hot before), held down
+  by the coupling between pacore's tap lines (design failure note "Small-tone image held down by
+  pacore's tap lines", document "Small tone").
 - The 30-sample table of doc/mismatch.rst is still that of the leaves before this change (34.8 dBc
-  in the worst sample). Its 30 carriers were run again on the mended slice and all ran, sample 28
-  included (5.357 to 5.361 dBm), but its 30 tones were not.
-- A wake-up of 15 ns (doc/wake_up.rst), image rejection of 40 dBc at every corner, and a CI time
-  of at most 60 minutes (below).
+  for the 0.7 tone at 14.06 MHz in the worst sample). Its 30 carriers were run again on the mended
+  slice and all ran, sample 28 included (5.357 to 5.361 dBm), but its 30 tones were not.
+- A wake-up of 15 ns (doc/wake_up.rst), image rejection of 40 dBc at every corner with the 0.7 tone,
+  and a CI time of at most 60 minutes (below).
 
 ## Verification
 
