@@ -49,11 +49,11 @@ your network. Only capacitors and rhigh resistors touch them inside the IP. Thei
 must stay off from -1.4 to +2.7 V, so plain diodes to vdda and vss cannot be used there. The
 network must give the outputs no DC path, because the precharge alone sets their common mode.
 
-Every bench changes din_i 242 ps after each rising edge of ph0 and ph2 and din_q 242 ps after each
-rising edge of ph1 and ph3, so that at tt each stream changes a full slot away from the clock edge
-of its flip-flops. The whole-circuit figures below were taken with that timing, and no bench drives
-any other. Streams that change together on the rising edges of ph0 and ph2 were seen to be captured
-wrongly at 1.08 V and at the slow corners.
+Every whole-circuit bench changes din_i 242 ps after each rising edge of ph0 and ph2 and din_q
+242 ps after each rising edge of ph1 and ph3, so that at tt each stream changes a full slot away
+from the clock edge of its flip-flops. The whole-circuit figures below were taken with that timing,
+and no whole-circuit bench drives any other. Streams that change together on the rising edges of
+ph0 and ph2 were seen to be captured wrongly at 1.08 V and at the slow corners.
 
 Operation
 ---------
